@@ -1,0 +1,58 @@
+# ------------------------------------------------------------------------------
+# Makefile  Build, benches and sign-off of dufcal
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIG  := signoff/dufcal.toml
+BENCH   ?= top
+CORNER  ?= typical
+
+RTL     := rtl/dufcal_logic.sv
+COSIM   := benches/cosim/dufcal_logic_cosim.sv
+
+.PHONY: all rtl top bench calpath pytest signoff test clean
+
+all: rtl
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+rtl: build/rtl/dufcal_logic.vvp
+
+build/rtl/dufcal_logic.vvp: $(RTL) $(COSIM)
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s dufcal_logic_cosim $(RTL) $(COSIM)
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+# Whole converter at typical, the main job
+top: rtl
+	signoff sim $(CONFIG) top --corner typical
+
+# One bench at one corner: make bench BENCH=comparator CORNER=slow_cold
+bench: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Calibration sampling path at slow_hot
+calpath: rtl
+	signoff sim $(CONFIG) calpath --corner slow_hot
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+test: rtl pytest calpath signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# top_codes.py  Code error of the whole-circuit run
+# ------------------------------------------------------------------------------
+"""Reads the waveforms that benches/top.sp writes and prints its figures.
+
+Each VALID pulse carries the code of one conversion of VIN. Its input is the
+differential pin voltage at the last falling edge of SAMPLE before the pulse,
+and the ideal code is floor(VIN / LSB) + 512, clipped to 0..1023.
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+LSB = 1.6 / 1024
+CODE_BITS = [f"v(code{bit})" for bit in range(9, -1, -1)]
+COLUMNS = ["time", "v(vddd)", "v(vinp)", "v(vinn)", "v(cal_start)", "v(xdut.sample)",
+           "v(xdut.zero)", "v(xdut.gng_en)", "v(valid)", *CODE_BITS]
+
+
+class WaveformError(Exception):
+    pass
+
+
+def read_waveforms(path):
+    lines = Path(path).read_text().split("\n")
+    header = [name.lower() for name in lines[0].split()]
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        raise WaveformError(f"{path}: no column {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: not a row of numbers: {line[:60]!r}")
+        if len(values) != len(header):
+            raise WaveformError(f"{path}:{number}: {len(values)} values under {len(header)} names")
+        rows.append(values)
+    if len(rows) < 2:
+        raise WaveformError(f"{path}: no waveform")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: a value is not finite")
+    return {name: data[:, header.index(name)] for name in COLUMNS}
+
+
+def crossings(time, wave, level, rising):
+    """Times where wave crosses level in one direction, interpolated."""
+    above = wave > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    share = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def value_at(time, wave, when):
+    return float(np.interp(when, time, wave))
+
+
+def ideal_code(vin):
+    return min(1023, max(0, math.floor(vin / LSB) + 512))
+
+
+def conversions(waves):
+    """(input in V, code, ideal code) for every VALID pulse."""
+    time = waves["time"]
+    level = 0.5 * float(np.median(waves["v(vddd)"]))
+    sample_ends = crossings(time, waves["v(xdut.sample)"], level, rising=False)
+    found = []
+    for start in crossings(time, waves["v(valid)"], level, rising=True):
+        before = sample_ends[sample_ends < start]
+        if not len(before):
+            raise WaveformError(f"VALID at {start * 1e9:.1f} ns follows no sampling")
+        # CODE is registered on the same edge as VALID, so read it mid-pulse
+        middle = start + 20e-9
+        bits = [value_at(time, waves[name], middle) > level for name in CODE_BITS]
+        code = int("".join("1" if bit else "0" for bit in bits), 2)
+        vin = value_at(time, waves["v(vinp)"], before[-1]) - value_at(time, waves["v(vinn)"], before[-1])
+        found.append((vin, code, ideal_code(vin)))
+    return found
+
+
+def calibration_counts(waves):
+    """VALID pulses after CAL_START, and samplings with ZERO held high."""
+    time = waves["time"]
+    level = 0.5 * float(np.median(waves["v(vddd)"]))
+    starts = crossings(time, waves["v(cal_start)"], level, rising=True)
+    valid = crossings(time, waves["v(valid)"], level, rising=True)
+    late = int(np.sum(valid > starts[0])) if len(starts) else 0
+    zero = sum(value_at(time, waves["v(xdut.zero)"], when) > level
+               for when in crossings(time, waves["v(xdut.sample)"], level, rising=False))
+    return late, int(zero)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("waveforms", nargs="?", default=Path(os.environ.get("SIGNOFF_DIR", ".")) / "top.dat")
+    parser.add_argument("--expect", type=int, default=6, help="conversions of VIN that the run must hold")
+    args = parser.parse_args(argv)
+    try:
+        waves = read_waveforms(args.waveforms)
+        found = conversions(waves)
+        if len(found) != args.expect:
+            raise WaveformError(f"{len(found)} conversions of VIN, not {args.expect}")
+        late, zero = calibration_counts(waves)
+    except (OSError, WaveformError) as error:
+        print(f"top_codes: {error}", file=sys.stderr)
+        return 1
+    for vin, code, ideal in found:
+        print(f"vin {vin * 1e3:9.3f} mV  code {code:4d}  ideal {ideal:4d}")
+    print(f"code_error_lsb = {max(abs(code - ideal) for _, code, ideal in found)}")
+    print(f"valid_in_calibration = {late}")
+    print(f"zero_conversions = {zero}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

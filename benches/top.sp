@@ -96,7 +96,7 @@ Clf CAL_FAIL 0 10f
 
 .control
 save v(VALID) v(CODE9) v(CODE8) v(CODE7) v(CODE6) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
-+ v(VINP) v(VINN) v(CAL_START) v(VDDD) v(xdut.SAMPLE) v(xdut.ZERO) v(xdut.GNG_EN) i(Vdda) i(Vddh) i(Vrefp)
++ v(VINP) v(VINN) v(CAL_START) v(VDDD) v(xdut.xanalog.SAMPLE) v(xdut.xanalog.ZERO) v(xdut.xanalog.DRV_EN) i(Vdda) i(Vddh) i(Vrefp)
 run
 let idda_ua = -idda_avg * 1e6
 let iddh_ua = -iddh_avg * 1e6
@@ -104,7 +104,7 @@ let iref_ua = -irefp_avg * 1e6
 print idda_ua iddh_ua iref_ua
 set wr_singlescale
 set wr_vecnames
-wrdata top.dat v(VDDD) v(VINP) v(VINN) v(CAL_START) v(xdut.SAMPLE) v(xdut.ZERO) v(xdut.GNG_EN) v(VALID)
+wrdata top.dat v(VDDD) v(VINP) v(VINN) v(CAL_START) v(xdut.xanalog.SAMPLE) v(xdut.xanalog.ZERO) v(xdut.xanalog.DRV_EN) v(VALID)
 + v(CODE9) v(CODE8) v(CODE7) v(CODE6) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
 .endc
 

@@ -9,9 +9,11 @@
 .include core.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.subckt dufcal VINP VINN VREFP VREFN VCM CLK RST_N CAL_START
-+ CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
-+ VALID CAL_DONE CAL_FAIL VDDA VDDD VDDH VSS
+.subckt dufcal_analog VINP VINN VREFP VREFN VCM
++ SAMPLE_Q CAL_SEL_Q ZERO_Q DRV_EN_Q COMP_CLK_Q GNG_EN_Q
++ D11_Q D10_Q D9_Q D8_Q D7_Q D6_Q D5_Q D4_Q D3_Q D2_Q D1_Q D0_Q
++ ATT11_Q ATT10_Q ATT9_Q ATT8_Q ATT7_Q ATT6_Q ATT5_Q ATT4_Q ATT3_Q ATT2_Q ATT1_Q ATT0_Q
++ COMP_P_B COMP_N_B VDDA VDDD VDDH VSS
 
 * ------------------------------------------------------------------------------
 * Analog blocks
@@ -38,6 +40,72 @@ Xcore TOPP TOPN
 + BN11 BN10 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
 + D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
 + DRV_EN ZERO COMP_CLK COMP_P COMP_N VREFP VREFN VDDA VSS core
+
+* ------------------------------------------------------------------------------
+* Logic interface
+* ------------------------------------------------------------------------------
+
+* Control line drivers
+XoutSAMPLE   SAMPLE   SAMPLE_Q   VDDD VSS sg13g2_buf_4
+XoutCAL_SEL  CAL_SEL  CAL_SEL_Q  VDDD VSS sg13g2_buf_2
+XoutZERO     ZERO     ZERO_Q     VDDD VSS sg13g2_buf_4
+XoutDRV_EN   DRV_EN   DRV_EN_Q   VDDD VSS sg13g2_buf_4
+XoutCOMP_CLK COMP_CLK COMP_CLK_Q VDDD VSS sg13g2_buf_2
+XoutGNG_EN   GNG_EN   GNG_EN_Q   VDDD VSS sg13g2_buf_1
+XoutD11 D11 D11_Q VDDD VSS sg13g2_buf_2
+XoutD10 D10 D10_Q VDDD VSS sg13g2_buf_2
+XoutD9  D9  D9_Q  VDDD VSS sg13g2_buf_2
+XoutD8  D8  D8_Q  VDDD VSS sg13g2_buf_2
+XoutD7  D7  D7_Q  VDDD VSS sg13g2_buf_2
+XoutD6  D6  D6_Q  VDDD VSS sg13g2_buf_2
+XoutD5  D5  D5_Q  VDDD VSS sg13g2_buf_2
+XoutD4  D4  D4_Q  VDDD VSS sg13g2_buf_2
+XoutD3  D3  D3_Q  VDDD VSS sg13g2_buf_2
+XoutD2  D2  D2_Q  VDDD VSS sg13g2_buf_2
+XoutD1  D1  D1_Q  VDDD VSS sg13g2_buf_2
+XoutD0  D0  D0_Q  VDDD VSS sg13g2_buf_2
+XoutATT11 ATT11 ATT11_Q VDDD VSS sg13g2_buf_1
+XoutATT10 ATT10 ATT10_Q VDDD VSS sg13g2_buf_1
+XoutATT9  ATT9  ATT9_Q  VDDD VSS sg13g2_buf_1
+XoutATT8  ATT8  ATT8_Q  VDDD VSS sg13g2_buf_1
+XoutATT7  ATT7  ATT7_Q  VDDD VSS sg13g2_buf_1
+XoutATT6  ATT6  ATT6_Q  VDDD VSS sg13g2_buf_1
+XoutATT5  ATT5  ATT5_Q  VDDD VSS sg13g2_buf_1
+XoutATT4  ATT4  ATT4_Q  VDDD VSS sg13g2_buf_1
+XoutATT3  ATT3  ATT3_Q  VDDD VSS sg13g2_buf_1
+XoutATT2  ATT2  ATT2_Q  VDDD VSS sg13g2_buf_1
+XoutATT1  ATT1  ATT1_Q  VDDD VSS sg13g2_buf_1
+XoutATT0  ATT0  ATT0_Q  VDDD VSS sg13g2_buf_1
+
+* Comparator receivers
+XinCOMP_P    COMP_P_B    COMP_P    VDDD VSS sg13g2_buf_1
+XinCOMP_N    COMP_N_B    COMP_N    VDDD VSS sg13g2_buf_1
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+
+* Control lines run about 150 um across the macro, 0.2 fF/um
+Cw_SAMPLE   SAMPLE   VSS 30f
+Cw_CAL_SEL  CAL_SEL  VSS 30f
+Cw_ZERO     ZERO     VSS 30f
+Cw_DRV_EN   DRV_EN   VSS 30f
+Cw_COMP_CLK COMP_CLK VSS 20f
+Cw_GNG_EN   GNG_EN   VSS 40f
+Cw_COMP_P   COMP_P   VSS 20f
+Cw_COMP_N   COMP_N   VSS 20f
+
+.ends dufcal_analog
+
+.subckt dufcal VINP VINN VREFP VREFN VCM CLK RST_N CAL_START
++ CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
++ VALID CAL_DONE CAL_FAIL VDDA VDDD VDDH VSS
+
+Xanalog VINP VINN VREFP VREFN VCM
++ SAMPLE_Q CAL_SEL_Q ZERO_Q DRV_EN_Q COMP_CLK_Q GNG_EN_Q
++ D11_Q D10_Q D9_Q D8_Q D7_Q D6_Q D5_Q D4_Q D3_Q D2_Q D1_Q D0_Q
++ ATT11_Q ATT10_Q ATT9_Q ATT8_Q ATT7_Q ATT6_Q ATT5_Q ATT4_Q ATT3_Q ATT2_Q ATT1_Q ATT0_Q
++ COMP_P_B COMP_N_B VDDA VDDD VDDH VSS dufcal_analog
 
 * ------------------------------------------------------------------------------
 * Logic
@@ -74,40 +142,7 @@ Aout [CODE9_L CODE8_L CODE7_L CODE6_L CODE5_L CODE4_L CODE3_L CODE2_L CODE1_L CO
 XinCLK       CLK_B       CLK       VDDD VSS sg13g2_buf_2
 XinRST_N     RST_N_B     RST_N     VDDD VSS sg13g2_buf_1
 XinCAL_START CAL_START_B CAL_START VDDD VSS sg13g2_buf_1
-XinCOMP_P    COMP_P_B    COMP_P    VDDD VSS sg13g2_buf_1
-XinCOMP_N    COMP_N_B    COMP_N    VDDD VSS sg13g2_buf_1
 
-* Control line drivers
-XoutSAMPLE   SAMPLE   SAMPLE_Q   VDDD VSS sg13g2_buf_4
-XoutCAL_SEL  CAL_SEL  CAL_SEL_Q  VDDD VSS sg13g2_buf_2
-XoutZERO     ZERO     ZERO_Q     VDDD VSS sg13g2_buf_4
-XoutDRV_EN   DRV_EN   DRV_EN_Q   VDDD VSS sg13g2_buf_4
-XoutCOMP_CLK COMP_CLK COMP_CLK_Q VDDD VSS sg13g2_buf_2
-XoutGNG_EN   GNG_EN   GNG_EN_Q   VDDD VSS sg13g2_buf_1
-XoutD11 D11 D11_Q VDDD VSS sg13g2_buf_2
-XoutD10 D10 D10_Q VDDD VSS sg13g2_buf_2
-XoutD9  D9  D9_Q  VDDD VSS sg13g2_buf_2
-XoutD8  D8  D8_Q  VDDD VSS sg13g2_buf_2
-XoutD7  D7  D7_Q  VDDD VSS sg13g2_buf_2
-XoutD6  D6  D6_Q  VDDD VSS sg13g2_buf_2
-XoutD5  D5  D5_Q  VDDD VSS sg13g2_buf_2
-XoutD4  D4  D4_Q  VDDD VSS sg13g2_buf_2
-XoutD3  D3  D3_Q  VDDD VSS sg13g2_buf_2
-XoutD2  D2  D2_Q  VDDD VSS sg13g2_buf_2
-XoutD1  D1  D1_Q  VDDD VSS sg13g2_buf_2
-XoutD0  D0  D0_Q  VDDD VSS sg13g2_buf_2
-XoutATT11 ATT11 ATT11_Q VDDD VSS sg13g2_buf_1
-XoutATT10 ATT10 ATT10_Q VDDD VSS sg13g2_buf_1
-XoutATT9  ATT9  ATT9_Q  VDDD VSS sg13g2_buf_1
-XoutATT8  ATT8  ATT8_Q  VDDD VSS sg13g2_buf_1
-XoutATT7  ATT7  ATT7_Q  VDDD VSS sg13g2_buf_1
-XoutATT6  ATT6  ATT6_Q  VDDD VSS sg13g2_buf_1
-XoutATT5  ATT5  ATT5_Q  VDDD VSS sg13g2_buf_1
-XoutATT4  ATT4  ATT4_Q  VDDD VSS sg13g2_buf_1
-XoutATT3  ATT3  ATT3_Q  VDDD VSS sg13g2_buf_1
-XoutATT2  ATT2  ATT2_Q  VDDD VSS sg13g2_buf_1
-XoutATT1  ATT1  ATT1_Q  VDDD VSS sg13g2_buf_1
-XoutATT0  ATT0  ATT0_Q  VDDD VSS sg13g2_buf_1
 
 * Output pins
 XoutCODE9 CODE9 CODE9_Q VDDD VSS sg13g2_buf_1
@@ -123,19 +158,5 @@ XoutCODE0 CODE0 CODE0_Q VDDD VSS sg13g2_buf_1
 XoutVALID    VALID    VALID_Q    VDDD VSS sg13g2_buf_1
 XoutCAL_DONE CAL_DONE CAL_DONE_Q VDDD VSS sg13g2_buf_1
 XoutCAL_FAIL CAL_FAIL CAL_FAIL_Q VDDD VSS sg13g2_buf_1
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-* Control lines run about 150 um across the macro, 0.2 fF/um
-Cw_SAMPLE   SAMPLE   VSS 30f
-Cw_CAL_SEL  CAL_SEL  VSS 30f
-Cw_ZERO     ZERO     VSS 30f
-Cw_DRV_EN   DRV_EN   VSS 30f
-Cw_COMP_CLK COMP_CLK VSS 20f
-Cw_GNG_EN   GNG_EN   VSS 40f
-Cw_COMP_P   COMP_P   VSS 20f
-Cw_COMP_N   COMP_N   VSS 20f
 
 .ends dufcal

@@ -19,8 +19,8 @@ import numpy as np
 
 LSB = 1.6 / 1024
 CODE_BITS = [f"v(code{bit})" for bit in range(9, -1, -1)]
-COLUMNS = ["time", "v(vddd)", "v(vinp)", "v(vinn)", "v(cal_start)", "v(xdut.sample)",
-           "v(xdut.zero)", "v(xdut.gng_en)", "v(valid)", *CODE_BITS]
+COLUMNS = ["time", "v(vddd)", "v(vinp)", "v(vinn)", "v(cal_start)", "v(xdut.xanalog.sample)",
+           "v(xdut.xanalog.zero)", "v(xdut.xanalog.drv_en)", "v(valid)", *CODE_BITS]
 
 
 class WaveformError(Exception):
@@ -72,7 +72,7 @@ def conversions(waves):
     """(input in V, code, ideal code) for every VALID pulse."""
     time = waves["time"]
     level = 0.5 * float(np.median(waves["v(vddd)"]))
-    sample_ends = crossings(time, waves["v(xdut.sample)"], level, rising=False)
+    sample_ends = crossings(time, waves["v(xdut.xanalog.sample)"], level, rising=False)
     found = []
     for start in crossings(time, waves["v(valid)"], level, rising=True):
         before = sample_ends[sample_ends < start]
@@ -94,9 +94,29 @@ def calibration_counts(waves):
     starts = crossings(time, waves["v(cal_start)"], level, rising=True)
     valid = crossings(time, waves["v(valid)"], level, rising=True)
     late = int(np.sum(valid > starts[0])) if len(starts) else 0
-    zero = sum(value_at(time, waves["v(xdut.zero)"], when) > level
-               for when in crossings(time, waves["v(xdut.sample)"], level, rising=False))
+    zero = sum(value_at(time, waves["v(xdut.xanalog.zero)"], when) > level
+               for when in crossings(time, waves["v(xdut.xanalog.sample)"], level, rising=False))
     return late, int(zero)
+
+
+def release_gaps(waves):
+    """Shortest time from SAMPLE falling to DRV_EN rising, and from DRV_EN falling to SAMPLE rising, in ns.
+
+    Only conversions that sample an input count: in zero mode the drivers hold
+    the array throughout and DRV_EN does not toggle.
+    """
+    time = waves["time"]
+    level = 0.5 * float(np.median(waves["v(vddd)"]))
+    drive_rises = crossings(time, waves["v(xdut.xanalog.drv_en)"], level, rising=True)
+    drive_falls = crossings(time, waves["v(xdut.xanalog.drv_en)"], level, rising=False)
+    sample_rises = crossings(time, waves["v(xdut.xanalog.sample)"], level, rising=True)
+    sample_falls = crossings(time, waves["v(xdut.xanalog.sample)"], level, rising=False)
+    to_drive = [drive_rises[drive_rises > when][0] - when for when in sample_falls
+                if value_at(time, waves["v(xdut.xanalog.drv_en)"], when) < level and np.any(drive_rises > when)]
+    to_sample = [sample_rises[sample_rises > when][0] - when for when in drive_falls if np.any(sample_rises > when)]
+    if not to_drive or not to_sample:
+        raise WaveformError("no sampling with the drivers released")
+    return min(to_drive) * 1e9, min(to_sample) * 1e9
 
 
 def main(argv=None):
@@ -110,6 +130,7 @@ def main(argv=None):
         if len(found) != args.expect:
             raise WaveformError(f"{len(found)} conversions of VIN, not {args.expect}")
         late, zero = calibration_counts(waves)
+        sample_release, drive_release = release_gaps(waves)
     except (OSError, WaveformError) as error:
         print(f"top_codes: {error}", file=sys.stderr)
         return 1
@@ -118,6 +139,8 @@ def main(argv=None):
     print(f"code_error_lsb = {max(abs(code - ideal) for _, code, ideal in found)}")
     print(f"valid_in_calibration = {late}")
     print(f"zero_conversions = {zero}")
+    print(f"sample_release_ns = {sample_release:.2f}")
+    print(f"drive_release_ns = {drive_release:.2f}")
     return 0
 
 

@@ -13,7 +13,7 @@ VDDD = 1.2
 PERIOD = 1e-6
 
 
-def write_run(path, codes, inputs, cal_start=None, valid_late=0, zero_samplings=0, drop=None, garble=False):
+def write_run(path, codes, inputs, cal_start=None, valid_late=0, zero_samplings=0, drop=None, garble=False, squeeze=None):
     """A run of len(codes) conversions, each sampling at k us and strobing its code at k + 0.9 us."""
     total = len(codes) + zero_samplings + 1
     time = np.arange(0, total * PERIOD, 1e-9)
@@ -23,7 +23,10 @@ def write_run(path, codes, inputs, cal_start=None, valid_late=0, zero_samplings=
     columns["v(vinp)"][:] = 0.6
     columns["v(vinn)"][:] = 0.6
     phase = np.mod(time, PERIOD)
-    columns["v(xdut.sample)"][(phase > 0.05e-6) & (phase < 0.2e-6)] = VDDD
+    columns["v(xdut.xanalog.sample)"][(phase > 0.05e-6) & (phase < 0.2e-6)] = VDDD
+    columns["v(xdut.xanalog.drv_en)"][phase >= 0.23e-6] = VDDD
+    if squeeze is not None:
+        columns["v(xdut.xanalog.drv_en)"][(time >= squeeze * PERIOD + 0.205e-6) & (time < squeeze * PERIOD + 0.23e-6)] = VDDD
     for k, (code, vin) in enumerate(zip(codes, inputs)):
         span = (time >= k * PERIOD) & (time < (k + 1) * PERIOD)
         columns["v(vinp)"][span] = 0.6 + vin / 2
@@ -38,7 +41,7 @@ def write_run(path, codes, inputs, cal_start=None, valid_late=0, zero_samplings=
     if cal_start is not None:
         columns["v(cal_start)"][time >= cal_start] = VDDD
     for k in range(zero_samplings):
-        columns["v(xdut.zero)"][(time >= first_zero + k * PERIOD) & (time < first_zero + k * PERIOD + 0.3e-6)] = VDDD
+        columns["v(xdut.xanalog.zero)"][(time >= first_zero + k * PERIOD) & (time < first_zero + k * PERIOD + 0.3e-6)] = VDDD
     for k in range(valid_late):
         columns["v(valid)"][(time >= first_zero + k * PERIOD + 0.9e-6) & (time < first_zero + k * PERIOD + 0.96e-6)] = VDDD
     names = [name for name in top_codes.COLUMNS if name != drop]
@@ -129,3 +132,20 @@ def test_bench_inputs_fall_inside_their_codes():
     for code in (37, 229, 466, 581, 803, 988):
         assert top_codes.ideal_code(centre(code)) == code
         assert math.isclose(centre(code) / top_codes.LSB % 1, 0.75, abs_tol=1e-9)
+
+
+@pytest.mark.parametrize("squeezed", [0, 3])
+def test_release_gaps_take_the_shortest(tmp_path, capsys, squeezed):
+    codes = [100, 400, 700, 900]
+    path = write_run(tmp_path / "top.dat", codes, [centre(code) for code in codes], squeeze=squeezed)
+    result = figures(capsys, path, "--expect", 4)
+    assert result["sample_release_ns"] == pytest.approx(5, abs=1.5)
+    assert result["drive_release_ns"] == pytest.approx(50, abs=1.5)
+
+
+def test_release_gaps_known_answer(tmp_path, capsys):
+    codes = [100, 400]
+    path = write_run(tmp_path / "top.dat", codes, [centre(code) for code in codes])
+    result = figures(capsys, path, "--expect", 2)
+    assert result["sample_release_ns"] == pytest.approx(30, abs=1.5)
+    assert result["drive_release_ns"] == pytest.approx(50, abs=1.5)

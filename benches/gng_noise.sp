@@ -1,0 +1,41 @@
+gng_noise: output noise of the noise generator loaded by the attenuator
+
+* ------------------------------------------------------------------------------
+* gng_noise.sp  Output noise of the noise generator
+* ------------------------------------------------------------------------------
+
+.include ../circuits/gng.spice
+.include ../circuits/attenuator.spice
+
+* supplies and common mode
+vdda  vdda 0 {vdd}
+vddd  vddd 0 {vddd}
+vddh  vddh 0 {vddh}
+vcm   vcms 0 dc 0.6 ac 1
+rcm   vcms vcm 10
+
+* enable and attenuator controls, static
+ven   ens  0 {vddd}
+ren   ens  en 100
+vhi   his  0 {vdd}
+rhi   his  hi 100
+vlo   los  0 0
+rlo   los  lo 100
+
+* Attenuator at mid setting (ATT11 alone) in conversion, so that its dummy
+* load stands in for the DAC.
+xdut  outp outn en vddd vddh 0 gng
+xatt  outp outn attp attn hi lo lo lo lo lo lo lo lo lo lo lo hi lo vcm vdda 0 attenuator
+
+.control
+* differential, in the band of the specification
+noise v(outp,outn) vcm dec 50 1k 500k
+let vout_rms_v = onoise_total
+print vout_rms_v
+
+* one side over all frequencies, against the output swing
+noise v(outp) vcm dec 20 10 100meg
+let vout_side_total_v = onoise_total
+print vout_side_total_v
+.endc
+.end

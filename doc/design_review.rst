@@ -1,0 +1,194 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst  Findings against the dufcal plan
+.. ------------------------------------------------------------------------------
+
+=============================
+dufcal design review findings
+=============================
+
+1 Method
+========
+
+The plan was checked against the specification before design work by
+working concrete failing cases through it: headroom and range at the worst
+corner, the logic's sequences, the budgets and the run time of the longest
+simulation. The findings were made by reading and by small numerical
+calculations of the plan's own numbers, and no circuit was simulated for
+them. A second set of cases was found later in the same way and is listed in
+section 3. Each finding names the test or run that covers it. A finding whose
+test or run is not built yet says so, and its key stands in signoff/pending.
+
+2 Findings on the plan
+======================
+
+The findings below were fixed in the plan before the blocks were drawn up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 22 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - Whole-code rounding of the cumulative table left boundary steps of up
+       to 1 LSB. With an ideal DAC and a 0.5 LSB offset, a Monte Carlo of the
+       arithmetic broke the DNL limit in 74% of runs.
+     - serious
+     - A twelfth decision switches the P-side dummy alone, so the raw code
+       counts half LSBs. The table is kept in half LSBs as a running sum of
+       steps, each rounded to half an LSB, and the output is truncated once.
+     - pytest of the golden calibration (offsets of 0.5 LSB either way give no
+       missing code and DNL within 0.5 LSB), rows dnl and missing_codes.
+     - Half-LSB raw code built in the logic and the core. Golden calibration,
+       model and rows not built yet.
+   * - R2
+     - The P\ :sup:`-1` ROM was fixed at a mean of 528 while the noise mean is
+       528 + O, which moves D(i) by 0.24 LSB at boundary 128 for O = 5 LSB.
+     - serious
+     - D(i) gets the term -O·Bw·(128i - 528)/256².
+     - pytest with offsets of -6, 0 and +6 LSB on an ideal converter.
+     - Not built yet (correction step).
+   * - R3
+     - Counting and sigma error at a bin width of 16 codes reached 0.44 LSB at
+       three standard deviations.
+     - moderate
+     - Bins of 8 codes, sigma within 0.4%, last three search steps of 2\
+       :sup:`18` samples.
+     - Model bench prints the final sigma error, pytest spread of D over seeds.
+     - Not built yet (sigma search, model).
+   * - R4
+     - The table formula had the wrong sign above mid-scale and doubled a
+       3 LSB MSB error to 6 LSB.
+     - moderate
+     - T2[k] - T2[k-1] = D(k), referred to the mid-scale boundary.
+     - pytest of an injected +3 LSB MSB error.
+     - Not built yet (correction step).
+   * - R5
+     - The DAC's end state, which carries the comparator offset, was handed
+       back to the 1 MΩ OUT node every calibration cycle and shifted the noise
+       mean by up to 11 LSB.
+     - serious
+     - At the rising edge of cycle 15 the drivers set the mid pattern on both
+       sides in every mode.
+     - calpath prints the mean of the sampled codes. The top bench runs
+       zero-mode conversions through the mid pattern. The model's charge
+       sharing is not built yet.
+     - Built in the logic and the core.
+   * - R6
+     - OUT followed the noise generator with a gain of 0.87 while the DAC was
+       released and left the VDDA rails in 3 to 7% of conversions at
+       slow_hot.
+     - serious
+     - A matched dummy load of C0 is switched onto OUT whenever the
+       calibration gates are off.
+     - calpath at slow_hot prints the range of OUT.
+     - Built in the attenuator.
+   * - R7
+     - CODE and VALID carried calibration codes for 5.6 s, which the host
+       would read as rail faults.
+     - moderate
+     - VALID only for conversions of VIN, CODE held otherwise.
+     - Row valid_in_calibration of the top bench. The logic bench case is not
+       built yet.
+     - Built in the logic.
+   * - R8
+     - A failed calibration was still marked done, leaving about 112 missing
+       codes with CAL_DONE high.
+     - moderate
+     - The table is accepted only if ATT ended inside its range and every
+       \|D(i)\| is at most 16 LSB. Otherwise T2 keeps the offset correction
+       alone and CAL_FAIL is set.
+     - Logic bench case with the noise input stuck.
+     - Check step built. The sigma search is not built, so every calibration
+       ends with CAL_FAIL. The logic bench is not built yet.
+   * - R9
+     - Comparator noise was not referred through the top-plate gain, so the
+       0.6 mV row was 0.67 mV at the input.
+     - moderate
+     - Top-plate parasitic at most 0.25 pF per side, budget line 0.6/g.
+     - comparator_noise divides by g from the DAC netlist. Row
+       comparator_noise.
+     - Built.
+   * - R10
+     - The unit capacitor of 1.14 µm square was under the 1.30 µm² of rule
+       MIM.f, and DRC would not see the undrawn DAC.
+     - moderate
+     - 1.145 µm square unit, 1.311 µm², 2.150 fF.
+     - tests/test_cdac_rules.py holds every cap_cmim of the DAC to MIM.a,
+       MIM.f and MIM.g and to its weight in units.
+     - Built.
+
+The StrongARM latch at slow_cold was left open without a failing case,
+because short-channel Vtn + \|Vtp\| is about 1.24 V against 1.08 V. The
+comparator bench runs at slow_cold, and its result is given in the README.
+
+3 Cases found later
+===================
+
+The cases below were found by reading the plan and the specification. Each
+was then run on the shortest bench that shows it, and it is listed here
+where it held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - C1
+     - SAMPLE fell and DRV_EN rose on the same clock edge, so only about
+       0.3 ns of analog delay kept the order. In the routed logic SAMPLE can
+       leave 0.5 ns late, and the drivers then move the bottom plates while the
+       top plates are still tied to VCM.
+     - serious
+     - SAMPLE falls at the falling edge of cycle 2, half a clock before
+       DRV_EN rises, and rises half a clock after DRV_EN falls. Sampling
+       lasts 125 ns.
+     - Rows sample_order and drive_order of the top bench, at least 15 ns
+       each at every corner.
+     - Fixed.
+   * - C2
+     - Calibration transmission gates have a dead band near mid-rail at
+       slow_cold, where Vtn + \|Vtp\| exceeds VDDA, so samples near 0.6 V do
+       not settle and the sampled noise is no longer Gaussian.
+     - serious
+     - Longer-channel devices of lower threshold in every calibration-path
+       gate, checked across the OUT range at slow_cold.
+     - Gate on-resistance sweep at slow_cold (section 4 of the design notes).
+       The model's voltage-dependent settling is not built yet.
+     - Circuit fixed. Model open.
+   * - C3
+     - No whole-circuit run passes a signal through the calibration path, so
+       ATT wired in reverse order in the top netlist would pass every bench.
+     - serious
+     - Inject a known differential signal at the noise generator through a
+       real impedance, and add calibration-mode codes at several ATT values
+       to the code error.
+     - None yet.
+     - Open, listed in signoff/pending.
+   * - C4
+     - The phase-margin rows could pass on the differential loop of a stage
+       while its common-mode loop, of feedback factor 1, crosses near 25 MHz
+       with about 21 degrees.
+     - serious
+     - Both loops of each stage are broken with their real loads, and the
+       lower margin is reported.
+     - gng_loop prints both margins of each stage, rows gng_stability_1 and
+       gng_stability_2.
+     - Fixed.
+   * - C5
+     - The comparator rows are stated on the extracted core, but they are
+       judged on the schematic, and nothing loads an extracted netlist.
+     - moderate
+     - Run both comparator rows, the top, the model and the agreement bench
+       on the extracted core once it exists, and fail while it is missing.
+     - None yet. The core is not drawn.
+     - Open, listed in signoff/pending.

@@ -1,0 +1,71 @@
+# dufcal
+
+dufcal is a 10-bit, 1 MS/s differential SAR ADC macro for IHP SG13G2. It
+digitizes rail voltages and load currents for telemetry and fault limits in a
+power-management chip. At start-up it measures its own offset and is designed
+to calibrate its capacitor DAC against on-chip thermal noise, by a histogram
+of a Gaussian noise stimulus around the seven top-bit transitions. The
+converter runs from VDDA and VDDD of 1.08 to 1.32 V, and its noise generator
+from VDDH of 3.0 to 3.6 V, which is powered down once calibration has ended.
+
+## 1 Block diagram
+
+The signal path and the calibration path share the sampler, the DAC and the
+core.
+
+```
+ VINP/VINN --> sampler (boosted NMOS, per bit) --+
+                                                 +--> cdac P/N --> core: StrongARM + SR latch --> logic --> CODE[9:0], VALID, CAL_DONE, CAL_FAIL
+ gng (VDDH) --> attenuator (12 bits, 1.7) --> sampler (TG, per bit)    ^ bottom-plate drivers (VREFP/VREFN) <-- logic
+```
+
+| Block | File | Contents |
+|---|---|---|
+| gng | circuits/gng.spice | rhigh noise sources, two AC-coupled stages of gain 72 on sg13_hv Miller OTAs, self-biased reference with start-up, VDDD-to-VDDH level shifter |
+| attenuator | circuits/attenuator.spice | 12 cap_cmim per side in ratio 1.7, transmission gates to OUT, 1 MOhm bias to VCM, switched dummy load |
+| sampler | circuits/sampler.spice | clock-boosted NMOS input switches, calibration transmission gates, top-plate switches |
+| cdac | circuits/cdac.spice | one cap_cmim per weight, 1056 units of 2.150 fF per side |
+| core | circuits/core.spice | StrongARM comparator, SR latch, 24 tri-state bottom-plate drivers with predrive |
+| logic | rtl/dufcal_logic.sv | SAR sequence, raw code in half LSBs, correction table, calibration engine |
+| top | circuits/dufcal.spice | the blocks, kit buffers on VDDD for every control line, and the logic |
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Use
+
+The project needs these tools on the machine: `signoff` (the sign-off
+command, already installed and tested), ngspice 45 with d_cosim and the
+Icarus Verilog library, Icarus Verilog, GNU make, Python 3 and the IHP
+SG13G2 PDK under `PDK_ROOT`. Only a run of `signoff` whose last line reads
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands
+in signoff/pending, which lists what is not met or not built yet.
+
+The whole converter converting at typical, the main job:
+
+```
+python3 -m pip install numpy scipy pytest && make top
+```
+
+Every test, with the sign-off run and the pending list, as CI runs it:
+
+```
+python3 -m pip install numpy scipy pytest && make test
+```
+
+| Target | Action |
+|---|---|
+| `make rtl` | compiles the logic for the d_cosim model of the top netlist |
+| `make top` | whole circuit at typical |
+| `make bench BENCH=name CORNER=corner` | one bench at one corner |
+| `make calpath` | calibration sampling path at slow_hot |
+| `make pytest` | tests of the project's own measurement scripts and DAC rules |
+| `make signoff` | `signoff run signoff/dufcal.toml`, every row at every corner |
+| `make test` | all of the above, then prints signoff/pending |
+
+## 4 Documents
+
+The datasheet figures and conditions are in doc/, with the review of the
+plan (doc/design_review.rst) and the failures met during design with their
+fixes (doc/design_notes.rst).

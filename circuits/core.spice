@@ -1,0 +1,141 @@
+* ------------------------------------------------------------------------------
+* core.spice  Comparator, latch and bottom-plate drivers
+* ------------------------------------------------------------------------------
+
+.include strongarm.spice
+.include sr_latch.spice
+.include driver.spice
+
+.subckt core TOPP TOPN BP11 BP10 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN11
++ BN10 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2
++ D1 D0 DRV_EN ZERO COMP_CLK COMP_P COMP_N VREFP VREFN VDDA VSS
+
+* ------------------------------------------------------------------------------
+* Comparator
+* ------------------------------------------------------------------------------
+
+* clock receiver and driver
+XCKRP CLKB COMP_CLK VDDA VDDA sg13_lv_pmos w=1u   l=0.13u
+XCKRN CLKB COMP_CLK VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
+XCKDP CLK  CLKB     VDDA VDDA sg13_lv_pmos w=4u   l=0.13u ng=2
+XCKDN CLK  CLKB     VSS  VSS  sg13_lv_nmos w=2u   l=0.13u
+
+* TOPN on the positive input, so COMP_P rises when TOPN is above TOPP
+XCMP  TOPN TOPP CP CN CLK VDDA VSS strongarm
+XLAT  CN   CP   COMP_P COMP_N VDDA VSS sr_latch
+
+* ------------------------------------------------------------------------------
+* Driver controls
+* ------------------------------------------------------------------------------
+
+* The drivers stay enabled while ZERO is high, so the mid pattern holds the
+* bottom plates whether or not DRV_EN is raised with it.
+XENP1 ENX  DRV_EN VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
+XENP2 ENB0 ZERO   ENX  VDDA sg13_lv_pmos w=1.2u l=0.13u
+XENN1 ENB0 DRV_EN VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XENN2 ENB0 ZERO   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XENBP EN   ENB0   VDDA VDDA sg13_lv_pmos w=2u   l=0.13u
+XENBN EN   ENB0   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
+XENCP ENB  EN     VDDA VDDA sg13_lv_pmos w=2u   l=0.13u
+XENCN ENB  EN     VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
+
+* zero mode
+XZRP  ZB   ZERO   VDDA VDDA sg13_lv_pmos w=2u   l=0.13u
+XZRN  ZB   ZERO   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
+XZFP  ZF   ZB     VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XZFN  ZF   ZB     VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+
+* N-side data
+XDP11 DB11 D11  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XDN11 DB11 D11  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XDP10 DB10 D10  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XDN10 DB10 D10  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XDP9  DB9  D9   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XDN9  DB9  D9   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XDP8  DB8  D8   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XDN8  DB8  D8   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XDP7  DB7  D7   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XDN7  DB7  D7   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XDP6  DB6  D6   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XDN6  DB6  D6   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XDP5  DB5  D5   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XDN5  DB5  D5   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XDP4  DB4  D4   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XDN4  DB4  D4   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XDP3  DB3  D3   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XDN3  DB3  D3   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XDP2  DB2  D2   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XDN2  DB2  D2   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XDP1  DB1  D1   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XDN1  DB1  D1   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+
+* ------------------------------------------------------------------------------
+* Bottom-plate drivers
+* ------------------------------------------------------------------------------
+
+* Output devices scale with the weight, so every branch has about the same RC
+* (0.5 ns at typical) and the DAC settles as one pole. Each PMOS has the
+* on-resistance of its NMOS at typical, so the comparator kickback meets the
+* same impedance on both top plates. From 32 units down the NMOS is minimum.
+
+* P side
+XBP11 BP11 D11  ZB ZF  EN ENB VREFP VREFN VDDA VSS driver wp=6u   ngp=3 wn=2.4u  ngn=2 wd=0.6u
+XBP10 BP10 D10  ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=3u   ngp=2 wn=1.2u  ngn=1 wd=0.4u
+XBP9  BP9  D9   ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=1.5u ngp=1 wn=0.6u  ngn=1 wd=0.3u
+XBP8  BP8  D8   ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=0.4u ngp=1 wn=0.15u ngn=1 wd=0.2u
+XBP7  BP7  D7   ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=0.75u ngp=1 wn=0.3u  ngn=1 wd=0.2u
+XBP6  BP6  D6   ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=0.4u ngp=1 wn=0.15u ngn=1 wd=0.2u
+XBP5  BP5  D5   ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=0.4u ngp=1 wn=0.15u ngn=1 wd=0.2u
+XBP4  BP4  D4   ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=0.4u ngp=1 wn=0.15u ngn=1 wd=0.2u
+XBP3  BP3  D3   ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=0.4u ngp=1 wn=0.15u ngn=1 wd=0.2u
+XBP2  BP2  D2   ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=0.4u ngp=1 wn=0.15u ngn=1 wd=0.2u
+XBP1  BP1  D1   ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=0.4u ngp=1 wn=0.15u ngn=1 wd=0.2u
+XBP0  BP0  D0   ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=0.4u ngp=1 wn=0.15u ngn=1 wd=0.2u
+
+* N side
+XBN11 BN11 DB11 ZB ZF  EN ENB VREFP VREFN VDDA VSS driver wp=6u   ngp=3 wn=2.4u  ngn=2 wd=0.6u
+XBN10 BN10 DB10 ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=3u   ngp=2 wn=1.2u  ngn=1 wd=0.4u
+XBN9  BN9  DB9  ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=1.5u ngp=1 wn=0.6u  ngn=1 wd=0.3u
+XBN8  BN8  DB8  ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=0.4u ngp=1 wn=0.15u ngn=1 wd=0.2u
+XBN7  BN7  DB7  ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=0.75u ngp=1 wn=0.3u  ngn=1 wd=0.2u
+XBN6  BN6  DB6  ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=0.4u ngp=1 wn=0.15u ngn=1 wd=0.2u
+XBN5  BN5  DB5  ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=0.4u ngp=1 wn=0.15u ngn=1 wd=0.2u
+XBN4  BN4  DB4  ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=0.4u ngp=1 wn=0.15u ngn=1 wd=0.2u
+XBN3  BN3  DB3  ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=0.4u ngp=1 wn=0.15u ngn=1 wd=0.2u
+XBN2  BN2  DB2  ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=0.4u ngp=1 wn=0.15u ngn=1 wd=0.2u
+XBN1  BN1  DB1  ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=0.4u ngp=1 wn=0.15u ngn=1 wd=0.2u
+XBN0  BN0  VSS  ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=0.4u ngp=1 wn=0.15u ngn=1 wd=0.2u
+
+* ------------------------------------------------------------------------------
+* Wire loads, estimates
+* ------------------------------------------------------------------------------
+
+* comparator inputs and clock
+CWTP  TOPP   VSS 5f
+CWTN  TOPN   VSS 5f
+CWCK  CLK    VSS 10f
+
+* driver control lines across the 24 drivers
+CWEN  EN     VSS 30f
+CWENB ENB    VSS 30f
+CWZB  ZB     VSS 30f
+
+* decision outputs to the logic
+CWCP  COMP_P VSS 15f
+CWCN  COMP_N VSS 15f
+
+* data inputs from the logic
+CWD11 D11   VSS 10f
+CWD10 D10   VSS 10f
+CWD9  D9    VSS 10f
+CWD8  D8    VSS 10f
+CWD7  D7    VSS 10f
+CWD6  D6    VSS 10f
+CWD5  D5    VSS 10f
+CWD4  D4    VSS 10f
+CWD3  D3    VSS 10f
+CWD2  D2    VSS 10f
+CWD1  D1    VSS 10f
+CWD0  D0    VSS 10f
+
+.ends core

@@ -141,6 +141,12 @@ foreach sign 1 -1
   end
 end
 
+* decision waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata comparator_pos.dat tran1.comp_clk tran1.comp_p tran1.comp_n
+wrdata comparator_neg.dat tran2.comp_clk tran2.comp_p tran2.comp_n
+
 if $failed eq 0
   echo "vin_pos_mv = $vin_pos"
   echo "vin_neg_mv = $vin_neg"

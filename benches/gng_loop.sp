@@ -153,5 +153,10 @@ if ac8.pm_stage2_cm_deg < pm_stage2_deg
   let pm_stage2_deg = ac8.pm_stage2_cm_deg
 end
 print pm_stage1_deg pm_stage2_deg
+
+* loop gain curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata gng_loop.dat ac2.mag ac2.ph ac4.mag ac4.ph ac6.mag ac6.ph ac8.mag ac8.ph
 .endc
 .end

@@ -28,14 +28,21 @@ xdut  outp outn en vddd vddh 0 gng
 xatt  outp outn attp attn hi lo lo lo lo lo lo lo lo lo lo lo hi lo vcm vdda 0 attenuator
 
 .control
-* differential, in the band of the specification
-noise v(outp,outn) vcm dec 50 1k 500k
+set wr_singlescale
+set wr_vecnames
+
+* differential, in the band of the specification. A decade sweep stops at
+* its last point below 500 kHz, and 83 points a decade put that point at
+* 499.86 kHz, where 50 a decade stopped at 478.6 kHz.
+noise v(outp,outn) vcm dec 83 1k 500k
 let vout_rms_v = onoise_total
 print vout_rms_v
+wrdata gng_noise_density.dat noise1.onoise_spectrum
 
 * one side over all frequencies, against the output swing
 noise v(outp) vcm dec 20 10 100meg
 let vout_side_total_v = onoise_total
 print vout_side_total_v
+wrdata gng_noise_side.dat noise3.onoise_spectrum
 .endc
 .end

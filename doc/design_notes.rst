@@ -53,3 +53,98 @@ Icarus interface stalls the run as soon as a bit changes, while 32 bits
 worked in the same deck. The outputs of the logic wrapper are now two
 vectors of 13 and 30 bits in the same node order, and the logic alone runs
 3.3 us in 0.1 s.
+
+2 Noise generator
+=================
+
+2.1 Shared mid-rail cancelled the common-mode feedback
+------------------------------------------------------
+
+With one VDDH/2 divider for both stages, the common mode of stage 1 came
+back to its own inputs through the coupling network of stage 2 and the
+shared node. Most of its common-mode feedback cancelled, and the loop gain
+was only about 30 dB at 1 kHz. Each stage now has its own divider of
+2 × 1 MΩ rhigh with 2 pF.
+
+2.2 Input-capacitance pole in the common-mode loop
+--------------------------------------------------
+
+R2 = 345 kΩ against the OTA input capacitance made a pole near 3 MHz in the
+common-mode loop, of feedback factor 1, which left 15 degrees of margin at
+typical and a negative margin at another corner. R2 is now 157 kΩ with a
+smaller input pair, a 0.22 pF lead capacitor across R2 and a 7.8 kΩ Miller
+zero resistor. The common-mode margin is now 63.8 degrees or more at every
+corner (gng_loop), and it remains the lower of the two margins of each
+stage.
+
+2.3 Start-up device stayed on
+-----------------------------
+
+The start-up pull-up, gated from a rail, drew 1.2 µA and held its node at
+1.5 V, so the start-up device conducted in normal operation. Its gate now
+sits on the stage-2 mid-rail behind an enable switch, with an 8 µm
+pull-down, and the start-up path draws 0.4 µA.
+
+2.4 Off current through a drain junction
+----------------------------------------
+
+Disabling an OTA by pulling its second-stage gate high forward-biased the
+drain-to-well junction of the input pair and drew 79 µA per OTA. An NMOS
+now holds each OTA output at VSS when the generator is off.
+
+2.5 Off-current tail
+--------------------
+
+With the divider switches at the bottom, the coupling capacitors recharged
+through 12 MΩ after power-down and drew about 0.3 µA for some 100 µs. With
+the switches at the top the generator rests at VSS.
+
+2.6 Two bench errors
+--------------------
+
+The .noise result onoise_total is already an rms value, and a square root
+taken of it printed 0.758 V instead of 0.575 V. The 95% point of the
+start-up was found with cross=last, which picked up the power-down edge, so
+its window now ends at 29 µs. Both were found before the benches were
+committed.
+
+3 Core and DAC
+==============
+
+3.1 Latch memory
+----------------
+
+A NAND latch sat directly on the StrongARM outputs, and its state changed
+their load. At slow_cold the comparator then repeated its previous decision
+at ±0.8 mV. An inverter now buffers each output into a NOR latch, so both
+outputs see the same load in reset.
+
+3.2 Code-dependent offset from kickback
+---------------------------------------
+
+The input pair kicks both top plates by about 12 mV at each clock edge, and
+the two plates sit behind bottom plates held by PMOS or NMOS drivers of
+different impedance. With the first 8 µm × 0.3 µm pair the trip point moved
+by ±555 µV with the code at typical. The pair is now 3 µm × 0.2 µm, a
+quarter of the gate area, and the PMOS drivers match the NMOS on-resistance
+at typical. The shift is now ±55 µV at typical and ±164 µV at slow_cold,
+close to linear in the code, so it acts as a gain error of 0.2 LSB or less.
+The driver on-resistance ratio still moves from -25% to +16% over the
+corners, which the model must carry for the agreement row.
+
+3.3 Integration window too short
+--------------------------------
+
+The first noise estimate had an integration window of only 0.1 ns and gave
+0.35 mV at typical. 40 fF and 10 fF MIM capacitors on the StrongARM output
+and drain nodes widen the window, and the estimate is now 0.245 mV at
+typical and 0.397 mV at fast_hot (comparator_noise, referred to the input
+through the top-plate gain).
+
+3.4 A check that could not fail
+-------------------------------
+
+Inside a ngspice `let`, the characters < and > are file redirections, so the
+wrong-way check of the comparator bench passed silently. It now uses gt, lt
+and and. A scratch copy with the comparator inputs swapped printed no
+figure.

@@ -1,0 +1,296 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst  Datasheet of the dufcal ADC macro
+.. ------------------------------------------------------------------------------
+
+================
+dufcal datasheet
+================
+
+1 Description
+=============
+
+dufcal is a 10-bit differential SAR ADC hard macro for IHP SG13G2, converting
+at 1 MS/s from a 16 MHz clock. It is placed in a power-management chip, where
+it digitizes rail voltages and load currents for telemetry and fault limits.
+The input range is 1.6 Vpp differential around 0.6 V.
+
+The capacitor DAC is sampled on its bottom plates and is binary, except for
+one redundant capacitor after the top three bits. Every error of the three
+largest capacitors therefore shows as a step at one of seven top-bit
+transitions. At start-up the macro measures its own offset with the input
+zeroed and then calibrates these steps by a histogram of a Gaussian stimulus,
+which an on-chip thermal noise generator feeds through a sub-binary
+attenuator. The corrections are held in an eight-entry table addressed by the
+first three decisions and are added to every output code. The noise generator
+runs from the 3.0 to 3.6 V rail of the chip (VDDH) and is powered down once
+calibration has ended.
+
+The specification requires an SNDR of at least 54 dB near Nyquist and no
+missing code from -40 to 125 °C after calibration. Note that the present
+logic performs the offset step of calibration alone. The sigma search,
+histogram and correction steps are not built yet, so CAL_FAIL is set at the
+end of calibration and the table holds the offset correction only.
+
+2 Pins
+======
+
+The pins of the macro are listed below.
+
+=================  =======  =====================================================
+Pin                Dir      Description
+=================  =======  =====================================================
+VINP, VINN         in       differential input
+VREFP, VREFN, VCM  in       references
+CLK                in       16 MHz clock
+RST_N              in       asynchronous reset, synchronous release
+CAL_START          in       start-up request, a rising edge starts calibration
+CODE[9:0]          out      corrected code, offset binary, held during calibration
+VALID              out      one-cycle strobe for each conversion of VIN, never
+                            during calibration
+CAL_DONE           out      high once calibration has ended
+CAL_FAIL           out      high with CAL_DONE when the table was rejected
+VDDA, VDDD, VDDH   supply   converter, logic and noise generator rails
+VSS                supply   ground, shared by all domains
+=================  =======  =====================================================
+
+3 Operating conditions
+======================
+
+The references and the clock are supplied from outside the macro. The
+reference span of 0.825 V makes one DAC unit exactly one output LSB, so the
+redundant capacitor gives 16 codes of over-range at each end of the scale.
+
+=========================  =================================================
+Item                       Value
+=========================  =================================================
+VDDA, VDDD                 1.08 to 1.32 V, independent of each other
+VDDH                       3.0 to 3.6 V, noise generator only
+VREFP, VREFN, VCM          1.0125 V, 0.1875 V, 0.6 V
+Input                      1.6 Vpp differential at 0.6 V, LSB 1.5625 mV
+Clock                      16 MHz, 16 cycles per conversion
+Temperature                -40 to 125 °C
+Testbench sources          input 1 kΩ per side, references 10 Ω, clock and
+                           controls through kit buffers or 100 Ω with 200 ps
+                           edges
+=========================  =================================================
+
+The figures of this datasheet are given at the corners below. VDDD is crossed
+against VDDA at the extremes, so that the control lines, which pass from the
+logic to the analog blocks without level shifters, meet their worst levels.
+
+=========  =======  ======  ======  ======  ======  =============
+Corner     Process  VDDA    VDDD    VDDH    Temp    res, cap, hbt
+=========  =======  ======  ======  ======  ======  =============
+typical    tt       1.20 V  1.20 V  3.3 V   25 °C   typ
+slow_hot   ss       1.08 V  1.32 V  3.0 V   125 °C  wcs
+slow_cold  ss       1.08 V  1.32 V  3.0 V   -40 °C  wcs
+fast_hot   ff       1.32 V  1.08 V  3.6 V   125 °C  bcs
+fast_cold  ff       1.32 V  1.08 V  3.6 V   -40 °C  bcs
+=========  =======  ======  ======  ======  ======  =============
+
+4 Timing
+========
+
+A conversion takes 16 cycles of CLK (1 µs). The logic registers its outputs
+on the rising edge of CLK, with two exceptions. SAMPLE is registered on the
+falling edge, so that it moves half a clock away from DRV_EN, and COMP_CLK is
+gated by the low half of CLK.
+
+At the start of cycle 0 DRV_EN falls and the bottom-plate drivers release
+the array. SAMPLE rises half a clock later and falls at the falling edge of
+cycle 2, so the input is tracked for two clock periods (125 ns). When SAMPLE
+falls the top-plate switches open first and the bottom-plate switches follow.
+DRV_EN rises at the start of cycle 3 with the MSB trial set. The comparator
+evaluates while COMP_CLK is high, in the low half of cycles 3 to 14, and is
+reset in the high half. Each decision is captured at the next rising edge,
+which also sets the next trial, so the DAC has half a clock to settle before
+every evaluation. At the start of cycle 15 the twelfth decision is captured
+and the drivers set the mid pattern on both sides (BP11 and BN11 at VREFP,
+every other bottom plate at VREFN). CODE and VALID are registered at the next
+rising edge, which starts cycle 0 of the following conversion.
+
+The events of one conversion of VIN are listed below.
+
+==========  ============  ====================================================
+Cycle       CLK edge      Event
+==========  ============  ====================================================
+0           rising        DRV_EN falls, the drivers release the array
+0           falling       SAMPLE rises, the input switches close
+2           falling       SAMPLE falls, top plates open before bottom plates
+3           rising        DRV_EN rises with the MSB trial (D11)
+3 to 14     low half      COMP_CLK high, decision of bit 11 down to bit 0
+4 to 14     rising        decision captured, next trial set
+15          rising        last decision captured, ZERO rises, mid pattern set
+next 0      rising        CODE and VALID registered, VALID high for one cycle
+==========  ============  ====================================================
+
+The twelve decisions give a raw code in half LSBs, raw2 = 2·Σ w·b + b_dummy
+(0 to 2111), with the weights 512, 256, 128, 32, 64, 32, 16, 8, 4, 2 and 1
+of bits 11 to 1 and the P-side dummy as bit 0. The output code is::
+
+   CODE = clip(floor((raw2 + T2[top3]) / 2) - 16, 0, 1023)
+
+where top3 is the first three decisions and T2 is the correction table in
+half LSBs, zero before calibration.
+
+During calibration the same sequence is run. In the offset step DRV_EN stays
+high and ZERO stays high until the MSB trial, so the drivers hold the mid
+pattern while SAMPLE closes the top-plate switches alone. In the later steps
+CAL_SEL is high and the bottom plates sample the attenuator output. VALID
+stays low and CODE holds its last value throughout calibration.
+
+5 Noise generator
+=================
+
+The noise generator amplifies the thermal noise of two 1 MΩ rhigh resistors
+by two AC-coupled stages on sg13_hv devices. Each stage is a pair of two-stage
+Miller OTAs in the instrumentation arrangement, with a differential gain of
+1 + 2·R2/R1 (about 75) and a common-mode gain of 1. In every testbench of this
+section the generator is loaded by the attenuator at its mid setting (ATT11
+alone) in conversion, so that the dummy load of the attenuator stands in for
+the DAC.
+
+5.1 Output noise
+----------------
+
+The output noise below comes from the schematic, by .noise in the testbench
+gng_noise at each corner. The differential figure is integrated from 1 kHz to
+500 kHz, the band of the specification, and the figure of OUTP alone is
+integrated from 10 Hz to 100 MHz, to be compared with the output swing.
+
+=========  ==============================  =====================================
+Corner     OUTP - OUTN, 1 kHz to 500 kHz   OUTP alone, 10 Hz to 100 MHz
+           (limit 0.5 to 0.8 V rms)
+=========  ==============================  =====================================
+typical    0.663 V rms                     0.439 V rms
+slow_hot   0.766 V rms                     0.487 V rms
+slow_cold  0.664 V rms                     0.382 V rms
+fast_hot   0.596 V rms                     0.506 V rms
+fast_cold  0.544 V rms                     0.403 V rms
+=========  ==============================  =====================================
+
+Note that a decade sweep of .noise ends at its last point below the stop
+frequency. The differential sweep of gng_noise has 83 points a decade, so its
+last point is 499.86 kHz. An earlier sweep of 50 points a decade stopped at
+478.6 kHz and read 1.1% to 1.9% low.
+
+The densities at typical, slow_hot and fast_cold are plotted below (schematic,
+gng_noise). The differential density is shown over the band, where the
+testbench computes it, and the density of OUTP alone over the whole span.
+
+.. image:: figures/gng_noise_density.png
+
+The plots are generated by scripts/plot_datasheet.py from the curves that the
+testbenches write into their run folders.
+
+5.2 Loop stability
+------------------
+
+Each stage is opened at its feedback taps by Middlebrook double injection, in
+antiphase for the differential loop and in phase for the common-mode loop.
+The phase margins below come from the schematic, testbench gng_loop at each
+corner, with the unity-gain frequency of each loop in parentheses. The lower
+margin of each stage is the figure held to the limit of 45°.
+
+=========  ==================  ==================  ==================  ==================
+Corner     Stage 1             Stage 1             Stage 2             Stage 2
+           differential        common mode         differential        common mode
+=========  ==================  ==================  ==================  ==================
+typical    100.3° (1.23 MHz)   66.4° (57.9 MHz)    99.5° (1.23 MHz)    70.8° (37.1 MHz)
+slow_hot   100.6° (1.10 MHz)   68.8° (53.0 MHz)    99.2° (1.08 MHz)    73.6° (35.2 MHz)
+slow_cold  101.1° (0.78 MHz)   68.0° (38.1 MHz)    100.0° (0.78 MHz)   66.2° (23.0 MHz)
+fast_hot   99.3° (2.26 MHz)    64.4° (102 MHz)     99.2° (2.26 MHz)    75.8° (76.6 MHz)
+fast_cold  99.8° (1.65 MHz)    63.8° (74.3 MHz)    99.9° (1.69 MHz)    70.6° (48.7 MHz)
+=========  ==================  ==================  ==================  ==================
+
+The lowest margins over the corners are 63.8° for stage 1 (fast_cold) and
+66.2° for stage 2 (slow_cold), both common mode. The loop gain of the four
+loops at typical is plotted below (schematic, gng_loop).
+
+.. image:: figures/gng_loop_gain.png
+
+5.3 Start-up and supply current
+-------------------------------
+
+The self-biased reference is started on a VDDH ramp from 0 V at 1 µs to its
+corner value at 2 µs, with GNG_EN high, and the generator is powered down at
+30 µs. The start-up time runs from the start of the ramp to the last crossing
+of 95% of the final reference current. The figures below come from the
+schematic, testbench gng_startup at each corner, and the VDDH currents are
+averaged over 25 to 29 µs (on) and 45 to 50 µs (off).
+
+=========  ==================  ===============  ================
+Corner     Start-up            VDDH current,    VDDH current,
+           (limit 10 µs)       on               off
+=========  ==================  ===============  ================
+typical    2.67 µs             147 µA           0.08 nA
+slow_hot   3.00 µs             192 µA           3.2 nA
+slow_cold  3.14 µs             74 µA            0.06 nA
+fast_hot   2.27 µs             396 µA           14.9 nA
+fast_cold  2.32 µs             153 µA           0.69 nA
+=========  ==================  ===============  ================
+
+6 Comparator
+============
+
+The comparator is a StrongARM stage with an NMOS input pair at 0.6 V, whose
+outputs are buffered into an SR latch that holds the decision while COMP_CLK
+is low. COMP_P goes high after an evaluation in which V(TOPN) is above
+V(TOPP), which keeps the bit under trial. The specification holds the
+comparator rows on the extracted core. The core is not drawn yet, so every
+figure of this section comes from the schematic.
+
+6.1 Resolution time
+-------------------
+
+The testbench comparator drives the core from the DAC with its top plates set
+0.8 mV apart, in both signs, after an evaluation of the other sign, so that
+the latch must flip. The resolution time runs from COMP_CLK rising through
+VDDD/2 to the later of COMP_P and COMP_N crossing VDDA/2. The figures below
+come from the schematic, testbench comparator at each corner. The input column
+gives TOPN - TOPP just before the measured evaluation.
+
+=========  ==========  ==========  ==========  ==============
+Corner     Input       Time at     Time at     Worst
+                       +0.8 mV     -0.8 mV     (limit 12 ns)
+=========  ==========  ==========  ==========  ==============
+typical    ±0.804 mV   2.22 ns     2.22 ns     2.22 ns
+slow_hot   ±0.804 mV   3.58 ns     3.59 ns     3.59 ns
+slow_cold  ±0.804 mV   3.47 ns     3.48 ns     3.48 ns
+fast_hot   ±0.804 mV   1.83 ns     1.82 ns     1.83 ns
+fast_cold  ±0.805 mV   1.49 ns     1.48 ns     1.49 ns
+=========  ==========  ==========  ==========  ==============
+
+The latch outputs of both decisions at typical are plotted below (schematic,
+comparator). The output that was high falls first, and the other rises about
+1 ns later.
+
+.. image:: figures/comparator_decision.png
+
+6.2 Input-referred noise
+------------------------
+
+ngspice has no periodic noise analysis, so the noise of the comparator is an
+estimate from .noise. One copy is frozen in its integration phase, and its
+input-referred density, which includes the bottom-plate drivers seen through
+the DAC, is weighted by the window of an integrator whose length is taken from
+a clocked copy. The result is referred to the converter input through the
+top-plate gain. The figures below come from the schematic, testbench
+comparator_noise at each corner.
+
+=========  ===============  ===========  ================  =====================
+Corner     Integration      Top-plate    Noise at the      Noise at the input
+           window           gain         comparator        (limit 0.6 mV rms)
+=========  ===============  ===========  ================  =====================
+typical    0.49 ns          0.978        0.239 mV rms      0.245 mV rms
+slow_hot   0.68 ns          0.980        0.288 mV rms      0.294 mV rms
+slow_cold  1.39 ns          0.980        0.158 mV rms      0.161 mV rms
+fast_hot   0.22 ns          0.976        0.387 mV rms      0.397 mV rms
+fast_cold  0.32 ns          0.976        0.220 mV rms      0.225 mV rms
+=========  ===============  ===========  ================  =====================
+
+7 Converter
+===========
+
+The figures of the whole converter are given in the results table of the
+README, which names the sign-off run that made them.

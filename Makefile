@@ -50,7 +50,9 @@ pytest:
 signoff: rtl
 	signoff run $(CONFIG)
 
-test: rtl pytest calpath signoff
+# The calibration path and the sign-off run are independent, so they run side by side
+test: rtl pytest
+	$(MAKE) -j2 calpath signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

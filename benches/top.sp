@@ -87,21 +87,22 @@ Clf CAL_FAIL 0 10f
 * ------------------------------------------------------------------------------
 
 * Conversion k starts at 187.5 ns + k us. Conversions 1 to 5 convert VIN with
-* the generator off, and conversions 6 to 8 are the first of the offset step.
-.tran 0.5n 9.3u
-
-.meas tran idda_avg  avg i(Vdda)  from=1.1875u to=6.1875u
-.meas tran iddh_avg  avg i(Vddh)  from=1.1875u to=6.1875u
-.meas tran irefp_avg avg i(Vrefp) from=1.1875u to=6.1875u
-
+* the generator off, and conversions 6 and 7 are the first of the offset step.
 .control
 save v(VALID) v(CODE9) v(CODE8) v(CODE7) v(CODE6) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
-+ v(VINP) v(VINN) v(CAL_START) v(VDDD) v(xdut.xanalog.SAMPLE) v(xdut.xanalog.ZERO) v(xdut.xanalog.DRV_EN) i(Vdda) i(Vddh) i(Vrefp)
-run
++ v(VINP) v(VINN) v(CAL_START) v(VDDD) v(xdut.xanalog.SAMPLE) v(xdut.xanalog.ZERO) v(xdut.xanalog.DRV_EN)
++ i(Vdda) i(Vddh) i(Vrefp)
+tran 5n 8.25u
+
+* supply and reference currents over conversions 1 to 5
+meas tran idda_avg  avg i(Vdda)  from=1.1875u to=6.1875u
+meas tran iddh_avg  avg i(Vddh)  from=1.1875u to=6.1875u
+meas tran irefp_avg avg i(Vrefp) from=1.1875u to=6.1875u
 let idda_ua = -idda_avg * 1e6
 let iddh_ua = -iddh_avg * 1e6
 let iref_ua = -irefp_avg * 1e6
 print idda_ua iddh_ua iref_ua
+
 set wr_singlescale
 set wr_vecnames
 wrdata top.dat v(VDDD) v(VINP) v(VINN) v(CAL_START) v(xdut.xanalog.SAMPLE) v(xdut.xanalog.ZERO) v(xdut.xanalog.DRV_EN) v(VALID)

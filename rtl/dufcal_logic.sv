@@ -152,6 +152,7 @@ module dufcal_logic (
   logic signed [9:0]  correction;
   logic signed [13:0] corrected;
   logic signed [13:0] shifted;
+  logic               calibrating;
 
   // Half LSBs: 2 * sum(w * b) + dummy, weights 512 256 128 32 64 32 16 8 4 2 1
   assign raw2 = 12'd1024 * result[11] + 12'd512 * result[10] + 12'd256 * result[9]
@@ -169,7 +170,7 @@ module dufcal_logic (
       valid <= 1'b0;
     end else begin
       valid <= 1'b0;
-      if (last_cycle && mode == MODE_VIN) begin
+      if (last_cycle && mode == MODE_VIN && !calibrating) begin
         valid <= 1'b1;
         if (shifted < 0)              code <= 10'd0;
         else if (shifted > 14'sd1023) code <= 10'd1023;
@@ -190,6 +191,10 @@ module dufcal_logic (
   logic        converted;
 
   assign engine_enable = state != ST_DONE || start_edge;
+
+  // A conversion of VIN still under way when calibration starts ends
+  // without VALID, so that no strobe follows the start request
+  assign calibrating   = state != ST_IDLE && state != ST_DONE;
   assign converted     = last_cycle && mode != MODE_VIN;
   assign offset_error  = $signed({1'b0, offset_sum}) - 18'(OFFSET_ZERO_SUM);
 

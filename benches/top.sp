@@ -9,9 +9,10 @@ dufcal whole circuit, DC inputs then the start of calibration
 * Supplies and references
 * ------------------------------------------------------------------------------
 
-Vdda  VDDA 0 {vdd}
-Vddd  VDDD 0 {vddd}
-Vddh  VDDH 0 {vddh}
+* Supplies ramp up over 20 ns from 0 V, a power-up from which the run starts
+Vdda  VDDA 0 pwl(0 0 20n {vdd})
+Vddd  VDDD 0 pwl(0 0 20n {vddd})
+Vddh  VDDH 0 pwl(0 0 20n {vddh})
 Vrefp refp_src 0 1.0125
 Vrefn refn_src 0 0.1875
 Vcm   vcm_src  0 0.6
@@ -88,11 +89,14 @@ Clf CAL_FAIL 0 10f
 
 * Conversion k starts at 187.5 ns + k us. Conversions 1 to 5 convert VIN with
 * the generator off, and conversions 6 and 7 are the first of the offset step.
+* The run starts from every node at 0 V (uic) as the supplies ramp, because
+* the operating point with floating bottom plates did not converge at the
+* cold corners. The logic holds reset over the first 187.5 ns.
 .control
 save v(VALID) v(CODE9) v(CODE8) v(CODE7) v(CODE6) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
 + v(VINP) v(VINN) v(CAL_START) v(VDDD) v(xdut.xanalog.SAMPLE) v(xdut.xanalog.ZERO) v(xdut.xanalog.DRV_EN)
 + i(Vdda) i(Vddh) i(Vrefp)
-tran 5n 8.25u
+tran 5n 8.25u uic
 
 * supply and reference currents over conversions 1 to 5
 meas tran idda_avg  avg i(Vdda)  from=1.1875u to=6.1875u

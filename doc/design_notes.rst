@@ -54,6 +54,27 @@ worked in the same deck. The outputs of the logic wrapper are now two
 vectors of 13 and 30 bits in the same node order, and the logic alone runs
 3.3 us in 0.1 s.
 
+1.5 VALID after the start request
+---------------------------------
+
+The first whole-circuit run at typical converted all six inputs to their
+ideal codes, and its VALID count after CAL_START was 1. The conversion of VIN
+under way when CAL_START arrived still ended with a strobe, 287 ns after the
+request. VALID is now suppressed for any conversion that ends once the
+engine has left its idle state.
+
+1.6 Whole-circuit run ran twice and failed to start cold
+--------------------------------------------------------
+
+The top bench held a .tran card and a run command, and its currents were
+taken from .meas cards, which the control block could not read. ngspice ran
+the transient twice, and the second run found the Icarus model already used.
+The analysis and the measures now live in the control block alone. The
+operating point, with the bottom plates floating, then failed at slow_cold
+and fast_cold, and a start from 0 V with the supplies already up stopped
+after 5 ps in the generator OTAs. The run now starts from 0 V as the three
+supplies ramp over 20 ns, as at power-up, while the logic is held in reset.
+
 2 Noise generator
 =================
 

@@ -64,8 +64,25 @@ python3 -m pip install numpy scipy pytest && make test
 | `make signoff` | `signoff run signoff/dufcal.toml`, every row at every corner |
 | `make test` | all of the above, then prints signoff/pending |
 
-## 4 Documents
+## 4 State of the design
 
-The datasheet figures and conditions are in doc/, with the review of the
-plan (doc/design_review.rst) and the failures met during design with their
-fixes (doc/design_notes.rst).
+Every analog block is built on transistors, and the whole circuit converts
+with its logic at every corner. The logic runs the conversion sequence, the
+raw code in half LSBs, the output table and the offset step of calibration.
+The sigma search, the histogram and the correction are not built yet, so a
+calibration ends with CAL_FAIL high and the table holds the offset
+correction alone. The model, the mismatch and agreement benches, the
+self-checking logic bench, the OpenROAD flow and the drawn core are not
+built yet. Each of them stands in signoff/pending, which CI prints, with the
+rows that they bear.
+
+## 5 Documents
+
+The datasheet (doc/datasheet.rst) gives the pins, conditions, timing and the
+block curves. The review of the plan, with the test or run that covers each
+finding, is in doc/design_review.rst, and the failures met during design
+with their fixes are in doc/design_notes.rst. Documents are cited by title
+and section. The reference for the technique is the presentation "A 13-bit
+80 MS/s self-calibrated pipeline ADC with digitally-assisted histogram-based
+calibration using on-chip thermal noise" (sections "Histogram-based
+algorithm" and "Required analog blocks to assist calibration: GNG, PGA").

@@ -28,7 +28,7 @@ Vclk clk_src 0 pulse(0 {vddd} 0 200p 200p 31.05n 62.5n)
 Rclk clk_src CLK 100
 Vrst rst_src 0 pwl(0 0 100n 0 100.2n {vddd})
 Rrst rst_src RST_N 100
-Vcal cal_src 0 pwl(0 0 5.9u 0 5.9002u {vddd})
+Vcal cal_src 0 pwl(0 0 6.3u 0 6.3002u {vddd})
 Rcal cal_src CAL_START 100
 
 * ------------------------------------------------------------------------------
@@ -88,7 +88,9 @@ Clf CAL_FAIL 0 10f
 * ------------------------------------------------------------------------------
 
 * Conversion k starts at 187.5 ns + k us. Conversions 1 to 5 convert VIN with
-* the generator off, and conversions 6 and 7 are the first of the offset step.
+* the generator off. CAL_START rises after the strobe of conversion 5, so
+* conversion 6 ends without VALID, and conversions 7 and 8 are the first of
+* the offset step.
 * The run starts from every node at 0 V (uic) as the supplies ramp, because
 * the operating point with floating bottom plates did not converge at the
 * cold corners. The logic holds reset over the first 187.5 ns.
@@ -96,7 +98,7 @@ Clf CAL_FAIL 0 10f
 save v(VALID) v(CODE9) v(CODE8) v(CODE7) v(CODE6) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
 + v(VINP) v(VINN) v(CAL_START) v(VDDD) v(xdut.xanalog.SAMPLE) v(xdut.xanalog.ZERO) v(xdut.xanalog.DRV_EN)
 + i(Vdda) i(Vddh) i(Vrefp)
-tran 5n 8.25u uic
+tran 5n 9.25u uic
 
 * supply and reference currents over conversions 1 to 5
 meas tran idda_avg  avg i(Vdda)  from=1.1875u to=6.1875u

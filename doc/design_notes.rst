@@ -169,3 +169,88 @@ Inside a ngspice `let`, the characters < and > are file redirections, so the
 wrong-way check of the comparator bench passed silently. It now uses gt, lt
 and and. A scratch copy with the comparator inputs swapped printed no
 figure.
+
+4 Attenuator and sampler
+========================
+
+4.1 Top-plate switch leakage
+----------------------------
+
+As a transmission gate, the top-plate switch leaked about 2.7 nA through
+the well junction of its PMOS into a released top plate at fast_hot, a drift
+of 0.86 LSB over 700 ns of conversion. It is now an NMOS alone of
+16 µm / 1 µm, 1.7 kΩ at slow_cold and about 0.9 nA of leakage at 0.23 V.
+
+4.2 Calibration gates at slow_cold
+----------------------------------
+
+Short-channel Vtn + \|Vtp\| exceeds VDDA at slow_cold, so plain gates would
+leave a band near mid-rail where neither device conducts. The calibration
+and attenuator gates use NMOS of L = 0.8 µm and PMOS of L = 0.3 µm, in a
+width ratio of 4 to 3. Swept over 0 V to VDDA in 5 mV steps, the MSB
+calibration gate has its worst resistance of 4.18 kΩ at 0.62 V at
+slow_cold, a time constant of 4.6 ns on 1.1 pF, and no corner shows a dead
+band (scratch sweep of the gate alone, schematic).
+
+4.3 Dummy load connected too early
+----------------------------------
+
+The first delay chain of the dummy load, ten short stages, connected the
+dummy 0.28 ns before the calibration gates were fully open at fast_cold.
+Six long-channel stages now connect it 0.44 ns to 1.63 ns after the gates
+are open and release it 0.44 ns to 1.06 ns before they close, at every
+corner. Its reset to VCM breaks before make by at least 0.39 ns.
+
+4.4 Sampled references in the calibration path bench
+----------------------------------------------------
+
+Bottom plates read after their switches open are moved by charge injection,
+while the sample is fixed when the top plates open. The calpath bench now
+compares each sampled code with OUT at the sampling instant, and takes the
+previous-sample term out of the hand-back figure.
+
+4.5 Run time of transient benches
+---------------------------------
+
+ngspice takes its largest step from the print step of tran, so a print step
+of 0.2 ns forced 0.2 ns steps and an hour a run. A print step of 2 ns to 5 ns
+lets the step adapt, and the calpath bench holds the comparator in reset,
+which cut its run time threefold again.
+
+5 Open design issues
+====================
+
+5.1 Attenuator range against the sigma target
+---------------------------------------------
+
+Charge sharing with the DAC and the reset dummy at every conversion lowers
+the noise that reaches the DAC to about three quarters of what the AC gain
+of the attenuator predicts. At typical the sampled sigma is 188 LSB with
+ATT11 and ATT8 and 284 LSB with every bit set (scratch calpath runs of 60
+and 40 conversions). The generator gives 0.82 times its typical noise at
+fast_cold, so the largest reachable sigma there is about 231 LSB against the
+target of 256 LSB, and a sigma search would end with every ATT bit set. A
+larger attenuator (about 1.25 times every capacitor) or more generator gain
+is needed. It is listed in signoff/pending.
+
+5.2 Drivers on the release edge
+-------------------------------
+
+The logic drops ZERO and DRV_EN on the same edge at the start of a
+conversion of VIN or of the calibration path. The core enables its drivers
+on DRV_EN or ZERO, so the N side can leave the mid pattern for a moment
+before the drivers let go. The charge handed back to OUT then moves by
+-0.29 LSB with simultaneous edges and by -3.8 LSB when ZERO leads by 0.1 ns
+(calpath at typical, schematic). The mid-pattern select must be held in the
+core until its enable is low, or ZERO must fall later. It is listed in
+signoff/pending.
+
+5.3 Leakage at fast_hot
+-----------------------
+
+The long-channel NMOS of the attenuator leaks about 25 nA/µm at zero gate
+voltage at fast_hot, so unselected switch nodes sink several hundred nA from
+OUT and its common mode falls to 0.524 V. The off calibration gates also
+leak between OUT and bottom plates held at VREFN, which makes the leakage
+depend on the code. Holding unselected nodes at VCM and splitting the
+calibration gates with a mid node at VCM are the candidate fixes.

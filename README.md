@@ -31,7 +31,41 @@ core.
 
 ## 2 Results
 
-RESULTS_TABLE
+The table gives every row of the specification with its worst figure over
+the five corners (typical, slow_hot, slow_cold, fast_hot, fast_cold), or the
+corner that the row names. Every transistor figure comes from the schematic
+with estimated wire loads, in one local run of `signoff run
+signoff/dufcal.toml` on 2026-12-20 from the sources of this release. In that
+run the top bench raised CAL_START at 5.9 us, so its sixth conversion of VIN
+ended without VALID, and its codes were read for the five that strobed
+(`scripts/top_codes.py --expect 5`). CAL_START now rises at 6.3 us and CI
+holds all six inputs.
+
+| Row | Limit | Figure | Worst corner | Source | State |
+|---|---|---|---|---|---|
+| function_typical, code error | at most 2 LSB | 0 LSB | typical | top, schematic | met |
+| function, code error | at most 2 LSB | 0 LSB | every corner | top, schematic | met |
+| idda, VDDA in conversion, generator off | at most 45 uA at typical | 4.67 uA | typical | top, schematic | met |
+| iref, reference current (stretch) | reported | 3.31 to 3.95 uA | slow_cold | top, schematic | reported |
+| iddh_off, VDDH with the generator off (stretch) | reported | 0.24 to 0.49 uA | fast_hot | top, schematic | reported |
+| comparator_resolve, 0.8 mV | at most 12 ns | 3.59 ns | slow_hot | comparator, schematic | met on the schematic, extracted core not drawn |
+| comparator_noise | at most 0.6 mV | 0.397 mV | fast_hot | comparator_noise, .noise estimate, schematic | met on the schematic, extracted core not drawn |
+| gng_noise, 1 kHz to 500 kHz | 0.5 to 0.8 V rms | 0.543 to 0.766 V | fast_cold, slow_hot | gng_noise, .noise, schematic | met |
+| gng_stability_1 | at least 45 deg | 63.8 deg | fast_cold | gng_loop, common-mode loop, schematic | met |
+| gng_stability_2 | at least 45 deg | 66.2 deg | slow_cold | gng_loop, common-mode loop, schematic | met |
+| gng_startup | at most 10 us | 3.14 us | slow_cold | gng_startup, schematic | met |
+| logic_reset | 0 unknown outputs | 0 | RTL | logic, Icarus | met |
+| sndr, dnl, inl, offsets (model) | 54 dB, 0.9 LSB | none | | model not built | pending |
+| missing_codes (40 seeds, slow_hot) | 0 | none | | mismatch bench not built | pending |
+| agreement | at most 0.5 LSB | none | | agreement bench not built | pending |
+| logic_bench | 0 failures | none | | logic bench not built | pending |
+| setup_slack, hold_slack, route_violations, logic_power | 0 ns, 0 | none | | flow not built | pending |
+
+The project adds three rows of its own from the review of the plan, all met
+in the same run at every corner: SAMPLE falls 31.25 ns before DRV_EN rises
+and rises 31.26 ns after DRV_EN falls (at least 15 ns each), and no VALID
+follows CAL_START. The zero-mode conversions after CAL_START ran at every
+corner.
 
 ## 3 Use
 

@@ -74,10 +74,12 @@ The findings below were fixed in the plan before the blocks were drawn up.
      - serious
      - At the rising edge of cycle 15 the drivers set the mid pattern on both
        sides in every mode.
-     - calpath prints the mean of the sampled codes. The top bench runs
-       zero-mode conversions through the mid pattern. The model's charge
-       sharing is not built yet.
-     - Built in the logic and the core.
+     - calpath prints the mean of the sampled codes and the charge handed
+       back to OUT (-0.18 LSB at slow_hot, -2.75 LSB at fast_hot). The top
+       bench runs zero-mode conversions through the mid pattern. The model's
+       charge sharing is not built yet.
+     - Built in the logic and the core. The release edge of the drivers can
+       move the hand-back (design notes 5.2), listed in signoff/pending.
    * - R6
      - OUT followed the noise generator with a gain of 0.87 while the DAC was
        released and left the VDDA rails in 3 to 7% of conversions at
@@ -85,7 +87,8 @@ The findings below were fixed in the plan before the blocks were drawn up.
      - serious
      - A matched dummy load of C0 is switched onto OUT whenever the
        calibration gates are off.
-     - calpath at slow_hot prints the range of OUT.
+     - calpath at slow_hot prints the range of OUT, -0.05 V to 1.22 V
+       (VDDA 1.08 V), and -0.20 V to VDDA + 0.18 V over the five corners.
      - Built in the attenuator.
    * - R7
      - CODE and VALID carried calibration codes for 5.6 s, which the host
@@ -162,9 +165,10 @@ where it held.
      - serious
      - Longer-channel devices of lower threshold in every calibration-path
        gate, checked across the OUT range at slow_cold.
-     - Gate on-resistance sweep at slow_cold (section 4 of the design notes).
-       The model's voltage-dependent settling is not built yet.
-     - Circuit fixed. Model open.
+     - Gate on-resistance sweep over 0 V to VDDA at every corner, worst
+       4.18 kΩ at 0.62 V at slow_cold (design notes 4.2). The model's
+       voltage-dependent settling is not built yet.
+     - Circuit fixed. Model not built yet.
    * - C3
      - No whole-circuit run passes a signal through the calibration path, so
        ATT wired in reverse order in the top netlist would pass every bench.

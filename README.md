@@ -34,20 +34,17 @@ core.
 The table gives every row of the specification with its worst figure over
 the five corners (typical, slow_hot, slow_cold, fast_hot, fast_cold), or the
 corner that the row names. Every transistor figure comes from the schematic
-with estimated wire loads, in one local run of `signoff run
-signoff/dufcal.toml` on 2026-12-20 from the sources of this release. In that
-run the top bench raised CAL_START at 5.9 us, so its sixth conversion of VIN
-ended without VALID, and its codes were read for the five that strobed
-(`scripts/top_codes.py --expect 5`). CAL_START now rises at 6.3 us and CI
-holds all six inputs.
+with estimated wire loads, in the run of `bash .ci/run` on a clean clone of
+commit 540db0a on 2026-12-20, which took 38 minutes on 8 cores and ended
+SIGNOFF OPEN.
 
 | Row | Limit | Figure | Worst corner | Source | State |
 |---|---|---|---|---|---|
 | function_typical, code error | at most 2 LSB | 0 LSB | typical | top, schematic | met |
-| function, code error | at most 2 LSB | 0 LSB | every corner | top, schematic | met |
+| function, code error | at most 2 LSB | 1 LSB | slow_hot | top, schematic | met |
 | idda, VDDA in conversion, generator off | at most 45 uA at typical | 4.67 uA | typical | top, schematic | met |
 | iref, reference current (stretch) | reported | 3.31 to 3.95 uA | slow_cold | top, schematic | reported |
-| iddh_off, VDDH with the generator off (stretch) | reported | 0.24 to 0.49 uA | fast_hot | top, schematic | reported |
+| iddh_off, VDDH with the generator off (stretch) | reported | 0.00008 to 0.015 uA | fast_hot | top, schematic | reported |
 | comparator_resolve, 0.8 mV | at most 12 ns | 3.59 ns | slow_hot | comparator, schematic | met on the schematic, extracted core not drawn |
 | comparator_noise | at most 0.6 mV | 0.397 mV | fast_hot | comparator_noise, .noise estimate, schematic | met on the schematic, extracted core not drawn |
 | gng_noise, 1 kHz to 500 kHz | 0.5 to 0.8 V rms | 0.543 to 0.766 V | fast_cold, slow_hot | gng_noise, .noise, schematic | met |
@@ -62,9 +59,9 @@ holds all six inputs.
 | setup_slack, hold_slack, route_violations, logic_power | 0 ns, 0 | none | | flow not built | pending |
 
 The project adds three rows of its own from the review of the plan, all met
-in the same run at every corner: SAMPLE falls 31.25 ns before DRV_EN rises
-and rises 31.26 ns after DRV_EN falls (at least 15 ns each), and no VALID
-follows CAL_START. The zero-mode conversions after CAL_START ran at every
+in the same run at every corner: SAMPLE falls at least 31.25 ns before
+DRV_EN rises and rises at least 31.26 ns after DRV_EN falls (limit 15 ns
+each), and no VALID follows CAL_START. The zero-mode conversions after CAL_START ran at every
 corner.
 
 ## 3 Use

@@ -35,8 +35,8 @@ Rcm   vcm_src  VCM   10
 * in-band noise of the whole generator, not that of the resistors alone.
 .param noise_step  = 20n
 .param noise_sigma = 1n
-Inoisep xgng.xchain.vcm1 xgng.xchain.in1p dc 0 ac 1 trrandom(2 {noise_step} 0 {noise_sigma} 0)
-Inoisen xgng.xchain.vcm1 xgng.xchain.in1n dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+Inoisep xgng.vcm1 xgng.xchain.in1p dc 0 ac 1 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+Inoisen xgng.vcm1 xgng.xchain.in1n dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
 
 * ------------------------------------------------------------------------------
 * Controls

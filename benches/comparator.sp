@@ -90,7 +90,7 @@ set failed = 0
 foreach sign 1 -1
   alterparam vdiff={$sign*0.8e-3}
   reset
-  tran 20p 135n
+  tran 0.2n 135n
 
   * input just before the measured edge
   let vin = v(topn) - v(topp)

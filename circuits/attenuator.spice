@@ -96,9 +96,7 @@ XCN0  SWN0  INN cap_cmim w=2.065u   l=2.065u      $ 6.7 fF
 * ------------------------------------------------------------------------------
 
 * Widths scale with the capacitor down to the minimum width. 8 um for 2.3 pF
-* gives 2.1 kohm and 4.8 ns at worst over 0 to VDDA at slow_cold. Note that
-* the long-channel NMOS leaks about 25 nA/um at 125 C with VGS = 0, so the
-* unselected gates draw several hundred nA from OUT at fast_hot.
+* gives 2.1 kohm and 4.8 ns at worst over 0 to VDDA at slow_cold.
 XTP11 SWP11 OUTP SEL11 SEL11_N VDDA VSS tgate wn=8u      wp=10.667u ngn=4 ngp=4
 XTP10 SWP10 OUTP SEL10 SEL10_N VDDA VSS tgate wn=4.706u  wp=6.275u  ngn=4 ngp=4
 XTP9  SWP9  OUTP SEL9  SEL9_N  VDDA VSS tgate wn=2.768u  wp=3.691u  ngn=2 ngp=2
@@ -125,31 +123,35 @@ XTN2  SWN2  OUTN SEL2  SEL2_N  VDDA VSS tgate wn=0.15u   wp=0.2u    ngn=1 ngp=1
 XTN1  SWN1  OUTN SEL1  SEL1_N  VDDA VSS tgate wn=0.15u   wp=0.2u    ngn=1 ngp=1
 XTN0  SWN0  OUTN SEL0  SEL0_N  VDDA VSS tgate wn=0.15u   wp=0.2u    ngn=1 ngp=1
 
-XGP11 SWP11 SEL11_N VSS VSS sg13_lv_nmos w=1.5u   l=0.13u  $ scaled as the gates, 1.5 um for 2.3 pF
-XGP10 SWP10 SEL10_N VSS VSS sg13_lv_nmos w=0.882u l=0.13u
-XGP9  SWP9  SEL9_N  VSS VSS sg13_lv_nmos w=0.519u l=0.13u
-XGP8  SWP8  SEL8_N  VSS VSS sg13_lv_nmos w=0.305u l=0.13u
-XGP7  SWP7  SEL7_N  VSS VSS sg13_lv_nmos w=0.18u  l=0.13u
-XGP6  SWP6  SEL6_N  VSS VSS sg13_lv_nmos w=0.15u  l=0.13u
-XGP5  SWP5  SEL5_N  VSS VSS sg13_lv_nmos w=0.15u  l=0.13u
-XGP4  SWP4  SEL4_N  VSS VSS sg13_lv_nmos w=0.15u  l=0.13u
-XGP3  SWP3  SEL3_N  VSS VSS sg13_lv_nmos w=0.15u  l=0.13u
-XGP2  SWP2  SEL2_N  VSS VSS sg13_lv_nmos w=0.15u  l=0.13u
-XGP1  SWP1  SEL1_N  VSS VSS sg13_lv_nmos w=0.15u  l=0.13u
-XGP0  SWP0  SEL0_N  VSS VSS sg13_lv_nmos w=0.15u  l=0.13u
+* An unselected switch node is held at VCM, not VSS. The long-channel NMOS
+* leaks about 25 nA/um at 125 C with VGS = 0, and with the node at VSS every
+* off gate drew that current from OUT, which its 1 Mohm bias cannot hold. At
+* VCM the off gate sees only the swing of OUT, which leaks both ways alike.
+XGP11 SWP11 SEL11_N VCM VSS sg13_lv_nmos w=1.5u   l=0.8u   $ scaled as the gates, only holds DC
+XGP10 SWP10 SEL10_N VCM VSS sg13_lv_nmos w=0.882u l=0.8u
+XGP9  SWP9  SEL9_N  VCM VSS sg13_lv_nmos w=0.519u l=0.8u
+XGP8  SWP8  SEL8_N  VCM VSS sg13_lv_nmos w=0.305u l=0.8u
+XGP7  SWP7  SEL7_N  VCM VSS sg13_lv_nmos w=0.18u  l=0.8u
+XGP6  SWP6  SEL6_N  VCM VSS sg13_lv_nmos w=0.15u  l=0.8u
+XGP5  SWP5  SEL5_N  VCM VSS sg13_lv_nmos w=0.15u  l=0.8u
+XGP4  SWP4  SEL4_N  VCM VSS sg13_lv_nmos w=0.15u  l=0.8u
+XGP3  SWP3  SEL3_N  VCM VSS sg13_lv_nmos w=0.15u  l=0.8u
+XGP2  SWP2  SEL2_N  VCM VSS sg13_lv_nmos w=0.15u  l=0.8u
+XGP1  SWP1  SEL1_N  VCM VSS sg13_lv_nmos w=0.15u  l=0.8u
+XGP0  SWP0  SEL0_N  VCM VSS sg13_lv_nmos w=0.15u  l=0.8u
 
-XGN11 SWN11 SEL11_N VSS VSS sg13_lv_nmos w=1.5u   l=0.13u
-XGN10 SWN10 SEL10_N VSS VSS sg13_lv_nmos w=0.882u l=0.13u
-XGN9  SWN9  SEL9_N  VSS VSS sg13_lv_nmos w=0.519u l=0.13u
-XGN8  SWN8  SEL8_N  VSS VSS sg13_lv_nmos w=0.305u l=0.13u
-XGN7  SWN7  SEL7_N  VSS VSS sg13_lv_nmos w=0.18u  l=0.13u
-XGN6  SWN6  SEL6_N  VSS VSS sg13_lv_nmos w=0.15u  l=0.13u
-XGN5  SWN5  SEL5_N  VSS VSS sg13_lv_nmos w=0.15u  l=0.13u
-XGN4  SWN4  SEL4_N  VSS VSS sg13_lv_nmos w=0.15u  l=0.13u
-XGN3  SWN3  SEL3_N  VSS VSS sg13_lv_nmos w=0.15u  l=0.13u
-XGN2  SWN2  SEL2_N  VSS VSS sg13_lv_nmos w=0.15u  l=0.13u
-XGN1  SWN1  SEL1_N  VSS VSS sg13_lv_nmos w=0.15u  l=0.13u
-XGN0  SWN0  SEL0_N  VSS VSS sg13_lv_nmos w=0.15u  l=0.13u
+XGN11 SWN11 SEL11_N VCM VSS sg13_lv_nmos w=1.5u   l=0.8u
+XGN10 SWN10 SEL10_N VCM VSS sg13_lv_nmos w=0.882u l=0.8u
+XGN9  SWN9  SEL9_N  VCM VSS sg13_lv_nmos w=0.519u l=0.8u
+XGN8  SWN8  SEL8_N  VCM VSS sg13_lv_nmos w=0.305u l=0.8u
+XGN7  SWN7  SEL7_N  VCM VSS sg13_lv_nmos w=0.18u  l=0.8u
+XGN6  SWN6  SEL6_N  VCM VSS sg13_lv_nmos w=0.15u  l=0.8u
+XGN5  SWN5  SEL5_N  VCM VSS sg13_lv_nmos w=0.15u  l=0.8u
+XGN4  SWN4  SEL4_N  VCM VSS sg13_lv_nmos w=0.15u  l=0.8u
+XGN3  SWN3  SEL3_N  VCM VSS sg13_lv_nmos w=0.15u  l=0.8u
+XGN2  SWN2  SEL2_N  VCM VSS sg13_lv_nmos w=0.15u  l=0.8u
+XGN1  SWN1  SEL1_N  VCM VSS sg13_lv_nmos w=0.15u  l=0.8u
+XGN0  SWN0  SEL0_N  VCM VSS sg13_lv_nmos w=0.15u  l=0.8u
 
 * ------------------------------------------------------------------------------
 * Output bias, 1 Mohm

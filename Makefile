@@ -9,8 +9,9 @@ CORNER  ?= typical
 
 RTL     := rtl/dufcal_logic.sv
 COSIM   := benches/cosim/dufcal_logic_cosim.sv
+CALMODE := benches/cosim/dufcal_calmode_cosim.sv
 
-.PHONY: all rtl top bench calpath pytest signoff test clean
+.PHONY: all rtl top bench calpath crossed pytest signoff test clean
 
 all: rtl
 
@@ -18,11 +19,15 @@ all: rtl
 # Logic
 # ------------------------------------------------------------------------------
 
-rtl: build/rtl/dufcal_logic.vvp
+rtl: build/rtl/dufcal_logic.vvp build/rtl/dufcal_calmode.vvp
 
 build/rtl/dufcal_logic.vvp: $(RTL) $(COSIM)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -o $@ -s dufcal_logic_cosim $(RTL) $(COSIM)
+
+build/rtl/dufcal_calmode.vvp: $(RTL) $(CALMODE)
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s dufcal_calmode_cosim $(RTL) $(CALMODE)
 
 # ------------------------------------------------------------------------------
 # Benches
@@ -39,6 +44,20 @@ bench: rtl
 # Calibration sampling path at slow_hot
 calpath: rtl
 	signoff sim $(CONFIG) calpath --corner slow_hot
+
+# Crossed corners outside CI, each block's shortest bench at every crossing.
+# Benches run side by side, corners of one bench one after another.
+CROSSED_BENCHES := comparator comparator_noise gng_noise gng_loop gng_startup att_leak
+CROSSED_CORNERS := ss_cold_bcs ff_hot_low_wcs sf_low_cold sf_high_hot fs_low_cold fs_high_hot
+
+crossed: rtl $(addprefix build/crossed/,$(addsuffix .log,$(CROSSED_BENCHES)))
+	@grep -h -E "^[a-z_]+ [a-z_]+: |^row " build/crossed/*.log
+
+build/crossed/%.log:
+	mkdir -p $(@D)
+	for corner in $(CROSSED_CORNERS); do \
+	  signoff sim benches/crossed.toml $* --corner $$corner || echo "$* $$corner: FAILED"; \
+	done > $@ 2>&1
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -150,7 +150,7 @@ print gng_noise_v
 alterparam noise_sigma = $&sigma_a
 reset
 
-save v(OUTP) v(OUTN) v(TOPP) v(TOPN) v(VREFP) v(VREFN)
+save v(OUTP) v(OUTN) v(TOPP) v(TOPN) v(VREFP) v(VREFN) v(GNGP) v(GNGN) v(SAMPLE) v(CAL_SEL) v(VDDD)
 + v(BP11) v(BP10) v(BP9) v(BP8) v(BP7) v(BP6) v(BP5) v(BP4) v(BP3) v(BP2) v(BP1) v(BP0)
 + v(BN11) v(BN10) v(BN9) v(BN8) v(BN7) v(BN6) v(BN5) v(BN4) v(BN3) v(BN2) v(BN1) v(BN0)
 tran 2n 24u
@@ -215,6 +215,11 @@ let code_mean_error_lsb = code_sigma_lsb/sqrt(20)
 let sample_error_lsb = mean(codes - outs)
 let handback_lsb = mean(backs)
 print code_mean_lsb code_mean_error_lsb code_sigma_lsb out_mean_lsb sample_error_lsb handback_lsb
+
+* generator output and sampling controls for the check of the sampled transfer
+set wr_singlescale
+set wr_vecnames
+wrdata calpath.dat v(GNGP) v(GNGN) v(SAMPLE) v(CAL_SEL) v(VDDD)
 .endc
 
 .end

@@ -1,0 +1,123 @@
+# ------------------------------------------------------------------------------
+# test_calcodes.py  Known answers for the calibration-mode code check
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from scripts import calcodes
+
+VDDD = 1.2
+PERIOD = 1e-6
+STEP = 1e-9
+
+
+def timing(conversions):
+    time = np.arange(0, conversions * PERIOD, STEP)
+    phase = np.mod(time, PERIOD)
+    sample = np.where((phase > 0.03e-6) & (phase < 0.155e-6), VDDD, 0.0)
+    cal_sel = np.where(time >= PERIOD, VDDD, 0.0)
+    strobe = np.where((phase > 0.9e-6) & (phase < 0.96e-6), VDDD, 0.0)
+    return time, sample, cal_sel, strobe
+
+
+def write_run(path, gain=1.0, swap_settings=False, drop=None, garble=False, offset_lsb=3.0):
+    """A run whose codes are the model's own prediction, times gain, plus an offset."""
+    conversions = 1 + len(calcodes.SETTINGS) * calcodes.CONVERSIONS_PER_SETTING
+    time, sample, cal_sel, strobe = timing(conversions + 1)
+    vgng = 0.8 * np.sin(2 * math.pi * 250e3 * time + 0.3)
+    settings = calcodes.SETTINGS[::-1] if swap_settings else calcodes.SETTINGS
+    strobe_ends = [k * PERIOD + 0.96e-6 for k in range(conversions)]
+    changes = [(time[0], settings[0])] + [(strobe_ends[index * calcodes.CONVERSIONS_PER_SETTING], settings[index])
+                                          for index in range(1, len(settings))]
+    samples = calcodes.predicted_samples(time, vgng, sample, cal_sel, changes)
+    codes = [offset_lsb] + [gain * value / calcodes.LSB + offset_lsb for _, value in samples[:conversions - 1]]
+
+    columns = {name: np.zeros_like(time) for name in calcodes.COLUMNS}
+    columns["time"] = time
+    columns["v(vddd)"][:] = VDDD
+    columns["v(strobe)"] = strobe
+    columns["v(xanalog.gngp)"] = 1.65 + vgng / 2
+    columns["v(xanalog.gngn)"] = 1.65 - vgng / 2
+    columns["v(xanalog.sample)"] = sample
+    columns["v(xanalog.cal_sel)"] = cal_sel
+    for k, code in enumerate(codes):
+        raw = int(round(2 * code + calcodes.RAW_MID))
+        held = (time >= k * PERIOD + 0.9e-6) & (time < (k + 1) * PERIOD + 0.9e-6)
+        for bit in range(12):
+            if raw >> bit & 1:
+                columns[f"v(r{bit})"][held] = VDDD
+    names = [name for name in calcodes.COLUMNS if name != drop]
+    lines = [" ".join(names)]
+    lines += [" ".join(f"{columns[name][row]:.9e}" for name in names) for row in range(len(time))]
+    if garble:
+        lines[len(lines) // 2] = "2.0e-6 x"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_step_in_window_is_sampled_with_attenuator_gain():
+    time, sample, cal_sel, _ = timing(3)
+    vgng = np.where(np.mod(time, PERIOD) > 0.1e-6, 0.1, 0.0) * (time > PERIOD)
+    vgng[time > 1.5 * PERIOD] = 0.1
+    samples = calcodes.predicted_samples(time, vgng, sample, cal_sel, [(0.0, 0x800)])
+    s = calcodes.selected_farad(0x800)
+    c0 = calcodes.mim_farad(calcodes.DUMMY_SIDE, calcodes.DUMMY_SIDE)
+    a = s / (s + calcodes.CP_FARAD + c0)
+    first = samples[0][1]
+    # the 1 Mohm bias takes about 1% over the 55 ns from the step to the sample
+    assert first == pytest.approx(0.1 * a, rel=2e-2)
+
+
+def test_constant_input_gives_no_sample():
+    time, sample, cal_sel, _ = timing(3)
+    samples = calcodes.predicted_samples(time, np.full_like(time, 0.3), sample, cal_sel, [(0.0, 0x100)])
+    assert all(abs(value) < 1e-12 for _, value in samples)
+
+
+def test_larger_capacitor_gives_larger_sample():
+    time, sample, cal_sel, _ = timing(3)
+    vgng = 0.5 * np.sin(2 * math.pi * 250e3 * time)
+    large = calcodes.predicted_samples(time, vgng, sample, cal_sel, [(0.0, 0x800)])
+    small = calcodes.predicted_samples(time, vgng, sample, cal_sel, [(0.0, 0x020)])
+    assert abs(large[1][1]) > 5 * abs(small[1][1])
+
+
+def test_matching_run_has_no_gain_error(tmp_path):
+    waves = calcodes.read_waveforms(write_run(tmp_path / "run.dat"))
+    codes, predicted, offset, errors = calcodes.analyse(waves)
+    # codes are whole half LSBs, a few percent of the smallest setting's
+    assert offset == pytest.approx(3.0, abs=0.01)
+    assert max(abs(error) for error in errors) < 5.0
+
+
+def test_gain_of_two_is_a_hundred_percent(tmp_path):
+    waves = calcodes.read_waveforms(write_run(tmp_path / "run.dat", gain=2.0))
+    errors = calcodes.analyse(waves)[3]
+    assert all(error == pytest.approx(100, abs=5) for error in errors)
+
+
+def test_settings_in_reverse_order_fail(tmp_path):
+    waves = calcodes.read_waveforms(write_run(tmp_path / "run.dat", swap_settings=True))
+    errors = calcodes.analyse(waves)[3]
+    assert max(abs(error) for error in errors) > 50
+
+
+def test_missing_column_fails(tmp_path):
+    with pytest.raises(calcodes.WaveformError):
+        calcodes.read_waveforms(write_run(tmp_path / "run.dat", drop="v(strobe)"))
+
+
+def test_garbled_line_fails(tmp_path):
+    with pytest.raises(calcodes.WaveformError):
+        calcodes.read_waveforms(write_run(tmp_path / "run.dat", garble=True))
+
+
+def test_short_run_fails(tmp_path):
+    path = write_run(tmp_path / "run.dat")
+    lines = path.read_text().split("\n")
+    path.write_text("\n".join(lines[:len(lines) // 3]) + "\n")
+    with pytest.raises(calcodes.WaveformError):
+        calcodes.analyse(calcodes.read_waveforms(path))

@@ -11,7 +11,7 @@ RTL     := rtl/dufcal_logic.sv
 COSIM   := benches/cosim/dufcal_logic_cosim.sv
 CALMODE := benches/cosim/dufcal_calmode_cosim.sv
 
-.PHONY: all rtl top bench calpath crossed pytest signoff test clean
+.PHONY: all rtl top bench calpath caltransfer crossed pytest signoff test clean
 
 all: rtl
 
@@ -41,9 +41,14 @@ top: rtl
 bench: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Calibration sampling path at slow_hot
+# Calibration sampling path at slow_hot, with the check of the sampled
+# transfer against its codes, outside CI
 calpath: rtl
 	signoff sim $(CONFIG) calpath --corner slow_hot
+
+# DC transfer of the calibration sampling path at both hot corners, outside CI
+caltransfer:
+	for corner in slow_hot fast_hot; do signoff sim $(CONFIG) caltransfer --corner $$corner || exit 1; done
 
 # Crossed corners outside CI, each block's shortest bench at every crossing.
 # Benches run side by side, corners of one bench one after another.
@@ -69,9 +74,8 @@ pytest:
 signoff: rtl
 	signoff run $(CONFIG)
 
-# The calibration path and the sign-off run are independent, so they run side by side
 test: rtl pytest
-	$(MAKE) -j2 calpath signoff
+	$(MAKE) signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

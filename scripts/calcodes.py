@@ -8,12 +8,15 @@ The charge on OUT is followed through the run from the generator output
 that the run itself recorded:
 
   between swaps    d += a dv,   a = S / (S + Cp + C0), and d decays on R (S + Cp + C0)
-  load swapped     d  = d (S + Cp) / (S + Cp + C0)       (dummy out, DAC in, or back)
+  DAC in           d  = [(S + Cp) d + C0 h x] / (S + Cp + C0)
+  dummy back       d  = d (S + Cp) / (S + Cp + C0)
   ATT changed      d  = d (Cp + C0) / (S_new + Cp + C0)  (new capacitor from VCM)
 
 where d is the differential deviation of OUT, S the selected attenuator
-capacitance, C0 the DAC or its matched dummy and Cp the rest of OUT. The
-sample is d when SAMPLE falls, and its code in LSB is d / 1.5625 mV. Each
+capacitance, C0 the DAC or its matched dummy, Cp the rest of OUT and x the
+previous sample, which the DAC hands back with the gain h once its top plates
+return to VCM. The sample is d when SAMPLE falls, and its code in LSB is
+d / 1.5625 mV. Each
 setting's measured codes, less the offset of the VIN conversion at
 mid-scale, are fitted to the predicted ones by one gain, which must be 1.
 """
@@ -21,6 +24,7 @@ mid-scale, are fitted to the predicted ones by one gain, which must be 1.
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -32,11 +36,13 @@ BITS = [f"v(r{bit})" for bit in range(11, -1, -1)]
 COLUMNS = ["time", "v(vddd)", "v(strobe)", *BITS, "v(xanalog.gngp)", "v(xanalog.gngn)",
            "v(xanalog.sample)", "v(xanalog.cal_sel)"]
 
-# Attenuator capacitors, W = L in um, ATT11 first, and the dummy load
-ATTENUATOR_SIDES = [39.105, 29.98, 22.98, 17.615, 13.495, 10.34, 7.915, 6.06, 4.635, 3.545, 2.705, 2.065]
-DUMMY_SIDE = 41.045
+ATTENUATOR_NETLIST = Path(__file__).resolve().parent.parent / "circuits" / "attenuator.spice"
 CP_FARAD = 50e-15         # wiring, gate and hold junctions on OUT
 BIAS_OHM = 1.0e6
+
+# The top-plate gain, 0.97 in calpath, less the share of the bottom-plate
+# parasitics, about 0.2 pF against the 2.27 pF of the DAC
+HANDBACK = 0.9
 
 # Cal-mode settings of the run, in conversion order after the VIN conversion
 SETTINGS = [0x800, 0x100, 0x020]
@@ -52,9 +58,26 @@ def mim_farad(width_um, length_um, area_scale=1.0):
     return (1.5e-15 * area_scale * width_um * length_um + 0.04e-15 * 2 * (width_um + length_um))
 
 
+def attenuator_capacitors(path=ATTENUATOR_NETLIST):
+    """(W, L) in um of the P-side capacitor of each ATT bit, and of the dummy load, from the netlist."""
+    text = Path(path).read_text()
+    found = {int(bit): (float(w), float(l)) for bit, w, l in
+             re.findall(r"^XCP(\d+)\s+\S+\s+\S+\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u", text, re.MULTILINE)}
+    dummy = re.findall(r"^XDP\s+\S+\s+\S+\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u", text, re.MULTILINE)
+    if sorted(found) != list(range(12)) or len(dummy) != 1:
+        raise ValueError(f"{path}: twelve attenuator capacitors and one dummy not found")
+    return [found[bit] for bit in range(11, -1, -1)], tuple(float(value) for value in dummy[0])
+
+
+CAPACITORS, DUMMY = attenuator_capacitors()
+
+
+def dummy_farad(area_scale=1.0):
+    return mim_farad(*DUMMY, area_scale)
+
+
 def selected_farad(att, area_scale=1.0):
-    return sum(mim_farad(side, side, area_scale) for bit, side in zip(range(11, -1, -1), ATTENUATOR_SIDES)
-               if att >> bit & 1)
+    return sum(mim_farad(*size, area_scale) for bit, size in zip(range(11, -1, -1), CAPACITORS) if att >> bit & 1)
 
 
 def read_waveforms(path):
@@ -107,7 +130,7 @@ def predicted_samples(time, vgng, sample, cal_sel, changes, area_scale=1.0):
     changes lists (time, att) in order; the first entry sets ATT from the start.
     """
     level = 0.5 * float(np.max(sample))
-    c0 = mim_farad(DUMMY_SIDE, DUMMY_SIDE, area_scale)
+    c0 = dummy_farad(area_scale)
     rises = crossings(time, sample, level, rising=True)
     falls = crossings(time, sample, level, rising=False)
     cal = lambda when: float(np.interp(when, time, cal_sel)) > level
@@ -130,12 +153,16 @@ def predicted_samples(time, vgng, sample, cal_sel, changes, area_scale=1.0):
             deviation += s / total * (value - previous_v)
             previous_time, previous_v = when, value
 
+    last = 0.0
     for when, kind in events:
         advance(when)
+        share = c0 / (s + CP_FARAD + c0)
         if kind == "swap_out":
             samples.append((when, deviation))
-        if kind in ("swap_in", "swap_out"):
-            deviation *= (s + CP_FARAD) / (s + CP_FARAD + c0)
+            last = deviation
+            deviation *= 1 - share
+        elif kind == "swap_in":
+            deviation = deviation * (1 - share) + share * HANDBACK * last
         else:
             s = selected_farad(kind[1], area_scale)
             deviation *= (CP_FARAD + c0) / (s + CP_FARAD + c0)

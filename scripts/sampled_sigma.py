@@ -6,13 +6,14 @@
 prints the sampled sigma of the calibration path and the reach of the search.
 
 OUT follows the generator through a = S / (S + Cp + C0) and decays on its
-1 Mohm bias, and twice a conversion a load of C0 that carries no
-differential charge replaces the one on OUT (the DAC at the start of
-sampling, the reset dummy at its end), which scales OUT by
-b = (S + Cp) / (S + Cp + C0). For v = exp(j w t) the sample in periodic
-steady state is
+1 Mohm bias. Twice a conversion a load of C0 replaces the one on OUT: the
+reset dummy at the end of sampling, which scales OUT by b = (S + Cp) / (S +
+Cp + C0), and the DAC at its start, which also hands back h times the
+previous sample with the weight c = 1 - b. For v = exp(j w t) the sample in
+periodic steady state is
 
-  H(w) = [b K(T - W) exp(j w (T - W) - W / tau) + K(W) exp(j w T)] / (exp(j w T) - b^2 exp(-T / tau))
+  H(w) = [b K(T - W) exp(j w (T - W) - W / tau) + K(W) exp(j w T)]
+         / (exp(j w T) - b^2 exp(-T / tau) - c h exp(-W / tau))
   K(D) = a j w (1 - exp(-D (1 / tau + j w))) / (1 / tau + j w)
 
 with T the conversion period, W the time the DAC is on OUT and tau the bias
@@ -27,7 +28,7 @@ from pathlib import Path
 
 import numpy as np
 
-from scripts.calcodes import BIAS_OHM, CP_FARAD, DUMMY_SIDE, LSB, mim_farad, selected_farad
+from scripts.calcodes import BIAS_OHM, CP_FARAD, HANDBACK, LSB, dummy_farad, selected_farad
 
 PERIOD = 1e-6
 WINDOW = 124e-9          # SAMPLE high for 125 ns, the gates open about 1 ns after it rises
@@ -65,7 +66,7 @@ def read_spectrum(path):
 
 def transfer(frequency, selected, c0=None):
     """H of the sampled differential value for a generator output exp(j w t)."""
-    c0 = mim_farad(DUMMY_SIDE, DUMMY_SIDE) if c0 is None else c0
+    c0 = dummy_farad() if c0 is None else c0
     total = selected + CP_FARAD + c0
     a = selected / total
     b = (selected + CP_FARAD) / total
@@ -78,7 +79,8 @@ def transfer(frequency, selected, c0=None):
 
     numerator = (b * coupled(PERIOD - WINDOW) * np.exp(1j * w * (PERIOD - WINDOW) - WINDOW / tau)
                  + coupled(WINDOW) * np.exp(1j * w * PERIOD))
-    return numerator / (np.exp(1j * w * PERIOD) - b * b * math.exp(-PERIOD / tau))
+    return numerator / (np.exp(1j * w * PERIOD) - b * b * math.exp(-PERIOD / tau)
+                        - (1 - b) * HANDBACK * math.exp(-WINDOW / tau))
 
 
 def sampled_sigma_lsb(frequency, density, att):

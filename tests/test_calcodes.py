@@ -64,7 +64,7 @@ def test_step_in_window_is_sampled_with_attenuator_gain():
     vgng[time > 1.5 * PERIOD] = 0.1
     samples = calcodes.predicted_samples(time, vgng, sample, cal_sel, [(0.0, 0x800)])
     s = calcodes.selected_farad(0x800)
-    c0 = calcodes.mim_farad(calcodes.DUMMY_SIDE, calcodes.DUMMY_SIDE)
+    c0 = calcodes.dummy_farad()
     a = s / (s + calcodes.CP_FARAD + c0)
     first = samples[0][1]
     # the 1 Mohm bias takes about 1% over the 55 ns from the step to the sample
@@ -121,3 +121,14 @@ def test_short_run_fails(tmp_path):
     path.write_text("\n".join(lines[:len(lines) // 3]) + "\n")
     with pytest.raises(calcodes.WaveformError):
         calcodes.analyse(calcodes.read_waveforms(path))
+
+
+def test_capacitors_follow_the_netlist(tmp_path):
+    sizes, dummy = calcodes.attenuator_capacitors()
+    assert len(sizes) == 12 and sizes[0][0] > sizes[1][0] > sizes[11][0]
+    assert calcodes.selected_farad(0x800) > 1.6 * calcodes.selected_farad(0x400)
+    assert calcodes.dummy_farad() > 2e-12
+    broken = tmp_path / "attenuator.spice"
+    broken.write_text("XCP11 SWP11 INP cap_cmim w=1u l=1u\n")
+    with pytest.raises(ValueError):
+        calcodes.attenuator_capacitors(broken)

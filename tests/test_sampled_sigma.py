@@ -12,9 +12,9 @@ from scripts import calcodes, sampled_sigma
 VDDD = 1.2
 
 
-def time_domain_amplitude(frequency, att, periods=12):
+def time_domain_amplitude(frequency, att, periods=60):
     """Steady-state sample amplitude from the step-by-step charge model of calcodes."""
-    time = np.arange(0, periods * 1e-6, 0.5e-9)
+    time = np.arange(0, periods * 1e-6, 1e-9)
     phase = np.mod(time, 1e-6)
     sample = np.where((phase > 32e-9) & (phase < 156e-9), VDDD, 0.0)
     cal_sel = np.full_like(time, VDDD)
@@ -38,15 +38,23 @@ def test_low_frequencies_do_not_reach_the_sample():
     assert h < 0.01
 
 
-def test_small_capacitor_samples_the_change_over_the_window():
-    # with b near 0.02 the sample is a (v(end) - v(start)) of the window, and
-    # the history adds at most about b of it
-    att = 0x001
+def test_samples_after_a_step_decay_by_the_pole():
+    # after one step in the window, each sample is the previous times
+    # b^2 exp(-T/tau) + (1 - b) h exp(-W/tau)
+    att = 0x100
+    time = np.arange(0, 8e-6, 1e-9)
+    phase = np.mod(time, 1e-6)
+    sample = np.where((phase > 32e-9) & (phase < 156e-9), VDDD, 0.0)
+    vgng = np.where(time > 1.1e-6, 0.2, 0.0)
+    samples = calcodes.predicted_samples(time, vgng, sample, np.full_like(time, VDDD), [(0.0, att)])
     s = calcodes.selected_farad(att)
-    a = s / (s + calcodes.CP_FARAD + calcodes.mim_farad(calcodes.DUMMY_SIDE, calcodes.DUMMY_SIDE))
-    frequency = 1 / (2 * sampled_sigma.WINDOW)
-    h = abs(complex(sampled_sigma.transfer(frequency, s)))
-    assert h == pytest.approx(2 * a, rel=0.05)
+    total = s + calcodes.CP_FARAD + calcodes.dummy_farad()
+    b = (s + calcodes.CP_FARAD) / total
+    tau = calcodes.BIAS_OHM * total
+    pole = b * b * math.exp(-1e-6 / tau) + (1 - b) * calcodes.HANDBACK * math.exp(-124e-9 / tau)
+    values = [value for _, value in samples]
+    assert values[3] / values[2] == pytest.approx(pole, rel=0.01)
+    assert values[5] / values[4] == pytest.approx(pole, rel=0.01)
 
 
 def test_sigma_grows_with_the_code_and_doubles_with_the_density():

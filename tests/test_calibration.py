@@ -216,6 +216,32 @@ def test_stuck_stimulus_sets_cal_fail():
     assert len(set(result.table)) == 1 and result.table[0] == calibration.offset_correction(round(result.offset * 64))
 
 
+class StuckStimulus:
+    """A generator output stuck at one differential level, whatever ATT selects."""
+
+    def __init__(self, level):
+        self.level = level
+        self.sigma = 0.0
+
+    def gain(self, att):
+        return calibration.Stimulus().gain(att)
+
+    def draw(self, att, count, rng):
+        return np.full(count, self.level)
+
+
+def test_stimulus_stuck_in_an_outer_interval_drives_att_to_zero():
+    result = run(converter(), 21, StuckStimulus(-470.0))
+    assert result.att == 0
+    assert result.failed
+
+
+def test_stimulus_far_above_target_ends_at_full_att():
+    result = run(converter(), 18, calibration.Stimulus(sigma=5000.0))
+    assert result.att == calibration.ATT_FULL
+    assert result.failed
+
+
 def test_check_rejects_both_ends_of_att_and_large_steps():
     small = np.zeros(7)
     assert calibration.accepted(1000, small)

@@ -274,29 +274,30 @@ two sides are equal at every corner. The 64-code step is the width of the
 code at the transition of the 64-unit capacitor, w(64) - (w(32) + w(16) + ...
 + w(1)).
 
-===========  ========  ========  ========  ========  ========
-Capacitor    typical   slow_hot  slow_cold fast_hot  fast_cold
-===========  ========  ========  ========  ========  ========
-512          512.0078  512.1429  512.1428  511.8429  511.8429
-256          255.9961  256.0263  256.0260  255.9600  255.9601
-128          127.9981  127.9859  127.9864  128.0121  128.0121
-32 (red.)    31.9998   31.9742   31.9742   32.0311   32.0311
-64           63.9992   63.9745   63.9745   64.0294   64.0293
-32           31.9998   31.9742   31.9742   32.0311   32.0311
-16           15.9995   15.9774   15.9774   16.0265   16.0265
-8            8.0001    7.9824    7.9825    8.0215    8.0216
-4            3.9999    3.9865    3.9865    4.0162    4.0162
-2            2.0000    1.9901    1.9901    2.0121    2.0121
-1            0.9999    0.9927    0.9927    1.0086    1.0086
-dummy        0.9999    0.9927    0.9927    1.0086    1.0086
-side (pF)    2.2704    2.4968    2.4954    2.0457    2.0445
-64-code      1.0000    1.0712    1.0711    0.9134    0.9132
-step
-===========  ========  ========  ========  ========  ========
+==============  ==========  ==========  ==========  ==========  ==========
+Capacitor       typical     slow_hot    slow_cold   fast_hot    fast_cold
+==============  ==========  ==========  ==========  ==========  ==========
+512             512.0078    512.1429    512.1428    511.8429    511.8429
+256             255.9961    256.0263    256.0260    255.9600    255.9601
+128             127.9981    127.9859    127.9864    128.0121    128.0121
+32, redundant   31.9998     31.9742     31.9742     32.0311     32.0311
+64              63.9992     63.9745     63.9745     64.0294     64.0293
+32              31.9998     31.9742     31.9742     32.0311     32.0311
+16              15.9995     15.9774     15.9774     16.0265     16.0265
+8               8.0001      7.9824      7.9825      8.0215      8.0216
+4               3.9999      3.9865      3.9865      4.0162      4.0162
+2               2.0000      1.9901      1.9901      2.0121      2.0121
+1               0.9999      0.9927      0.9927      1.0086      1.0086
+dummy           0.9999      0.9927      0.9927      1.0086      1.0086
+side (pF)       2.2704      2.4968      2.4954      2.0457      2.0445
+64-code step    1.0000      1.0712      1.0711      0.9134      0.9132
+==============  ==========  ==========  ==========  ==========  ==========
 
 Measured as a share of the side, the MSB moves by only -0.16 and +0.14 units
 at the capacitor corners, because the small capacitors, whose perimeter term
-is largest, move the total with them. The 64-code step still becomes 0.913
+is largest, move the total with them. Finding F8 of the design review counts
+the MSB in unit capacitors (507.5 at bcs and 515.9 at wcs), a measure that
+also carries the perimeter share of the unit. The 64-code step still becomes 0.913
 LSB at bcs and 1.071 LSB at wcs, which calibration cannot see inside a
 segment. The golden calibration at these corners gives 0.016 LSB of DNL at
 typical, 0.297 LSB at slow_hot and slow_cold and 0.273 LSB at fast_hot and

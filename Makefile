@@ -11,7 +11,7 @@ RTL     := rtl/dufcal_logic.sv
 COSIM   := benches/cosim/dufcal_logic_cosim.sv
 CALMODE := benches/cosim/dufcal_calmode_cosim.sv
 
-.PHONY: all rtl top bench calpath caltransfer crossed pytest signoff test clean
+.PHONY: all rtl top bench calpath caltransfer crossed calibration-spread pytest signoff test clean
 
 all: rtl
 
@@ -63,6 +63,10 @@ build/crossed/%.log:
 	for corner in $(CROSSED_CORNERS); do \
 	  signoff sim benches/crossed.toml $* --corner $$corner || echo "$* $$corner: FAILED"; \
 	done > $@ 2>&1
+
+# Spread of D(i) of an ideal converter over 100 seeds, about 3 CPU-minutes
+calibration-spread:
+	$(PYTHON) -m scripts.calibration spread --seeds 100
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

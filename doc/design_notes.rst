@@ -170,6 +170,32 @@ wrong-way check of the comparator bench passed silently. It now uses gt, lt
 and and. A scratch copy with the comparator inputs swapped printed no
 figure.
 
+3.5 Drivers left the mid pattern on release
+-------------------------------------------
+
+ZERO and DRV_EN fall on one edge at the start of a conversion of VIN or of
+the calibration path, and the core enabled its drivers on either. When ZERO
+led, the N side left the mid pattern before the drivers let go. In a scratch
+deck at fast_hot (core and cdac, top plates held by 10 MΩ, ZERO leading by
+0, 0.1 and 0.3 ns) the N-side plate of the 256-unit capacitor rose to 0.64 V
+and the released top plates moved apart by 179 mV to 671 mV, a charge that
+the next sampling hands back to OUT. The mid-pattern select is now held by
+four slow stages after ZERO falls, while the enable follows ZERO and DRV_EN
+at once. The same deck then showed the plate at 0.206 V and the top plates
+within 1 µV (schematic, scratch runs, not committed).
+
+3.6 VDDD gates in the core
+--------------------------
+
+Every line from the logic drove the gates of the core directly, so with
+VDDD 0.24 V below VDDA each PMOS on such a line sat just below threshold. The
+core now receives every line (COMP_CLK, DRV_EN, ZERO and D11 to D0) on a
+long, narrow PMOS as the sampler does, and makes the P-side data from the
+received N-side data by an inverter on VDDA. In a scratch deck at fast_hot
+with every input high the VDDA current of the core fell by 14.8 µA. The
+comparator resolves 0.8 mV in 3.47 ns at slow_cold with the receivers
+(comparator, schematic), against 3.59 ns at worst before.
+
 4 Attenuator and sampler
 ========================
 
@@ -217,40 +243,70 @@ of 0.2 ns forced 0.2 ns steps and an hour a run. A print step of 2 ns to 5 ns
 lets the step adapt, and the calpath bench holds the comparator in reset,
 which cut its run time threefold again.
 
-5 Open design issues
-====================
+4.6 Leakage of the off attenuator gates
+---------------------------------------
 
-5.1 Attenuator range against the sigma target
----------------------------------------------
+Unselected switch nodes were held at VSS. Each off gate between such a node
+and OUT then had its NMOS at VGS = 0, which leaks about 25 nA/µm at fast_hot,
+and the 1 MΩ bias of OUT could not hold it. The bench att_leak (attenuator,
+sampler, cdac and core, operating point in calibration mode between two
+samplings, ATT11 alone) read an OUT common mode of 0.372 V to 0.394 V and a
+differential offset of 7.1 LSB rms, 22.3 LSB at worst, over 40 samples at
+fast_hot with the old attenuator. Unselected nodes are now held at VCM by a
+long-channel NMOS, so that an off gate sees only the swing of OUT, which
+leaks both ways alike. The same run now reads 0.604 V and an offset of
+-0.27 LSB to -0.15 LSB (rows out_level and out_offset, schematic). The
+remaining offset comes from the off calibration gates of the sampler and
+depends on the code that the drivers hold.
 
-Charge sharing with the DAC and the reset dummy at every conversion lowers
-the noise that reaches the DAC to about three quarters of what the AC gain
-of the attenuator predicts. At typical the sampled sigma is 188 LSB with
-ATT11 and ATT8 and 284 LSB with every bit set (scratch calpath runs of 60
-and 40 conversions). The generator gives 0.82 times its typical noise at
-fast_cold, so the largest reachable sigma there is about 231 LSB against the
-target of 256 LSB, and a sigma search would end with every ATT bit set. A
-larger attenuator (about 1.25 times every capacitor) or more generator gain
-is needed. It is listed in signoff/pending.
+4.7 Noise injected into a floating node
+---------------------------------------
 
-5.2 Drivers on the release edge
--------------------------------
+calpath returned its injected noise currents to xgng.xchain.vcm1, a port
+name inside the generator, which ngspice made into a new floating node. The
+currents now return to xgng.vcm1, the mid-rail of the first stage.
 
-The logic drops ZERO and DRV_EN on the same edge at the start of a
-conversion of VIN or of the calibration path. The core enables its drivers
-on DRV_EN or ZERO, so the N side can leave the mid pattern for a moment
-before the drivers let go. The charge handed back to OUT then moves by
--0.29 LSB with simultaneous edges and by -3.8 LSB when ZERO leads by 0.1 ns
-(calpath at typical, schematic). The mid-pattern select must be held in the
-core until its enable is low, or ZERO must fall later. It is listed in
-signoff/pending.
+4.8 Sampled sigma and the range of the attenuator
+-------------------------------------------------
 
-5.3 Leakage at fast_hot
------------------------
+The range of the attenuator was first judged from calpath runs of 40 and 60
+conversions, about 11% uncertain, with the noise returned to the floating
+node of note 4.7. The sampled sigma is now derived from the generator's
+.noise over 10 Hz to 200 MHz (bench sampled_sigma) through a charge model of
+OUT (scripts/sampled_sigma.py). Twice a conversion a load of C0 replaces the
+one on OUT, the reset dummy at the end of sampling and the DAC at its start,
+and this acts as a high-pass at the conversion rate.
 
-The long-channel NMOS of the attenuator leaks about 25 nA/µm at zero gate
-voltage at fast_hot, so unselected switch nodes sink several hundred nA from
-OUT and its common mode falls to 0.524 V. The off calibration gates also
-leak between OUT and bottom plates held at VREFN, which makes the leakage
-depend on the code. Holding unselected nodes at VCM and splitting the
-calibration gates with a mid node at VCM are the candidate fixes.
+The first model took the DAC as bringing no charge, and in a check against
+calpath at slow_hot it read 18.6% low, sample by sample. The DAC hands back
+g times the previous sample once its top plates return to VCM (design review
+R5), and with a hand-back gain of 0.9 (top-plate gain 0.97, less the share of
+about 0.2 pF of bottom-plate parasitics) the model follows the 20 codes of
+that run with a gain error of +0.37% and a residual of 12.6 LSB rms on a
+sigma of 215 LSB (calpath at slow_hot with the attenuator before note 4.9,
+schematic).
+
+4.9 Attenuator range short at slow_cold
+---------------------------------------
+
+With the first attenuator the derived sigma with every ATT bit set was only
+257.5 LSB at slow_cold, where the generator is quietest, so the search would
+have ended at the top of its range. Every capacitor and its gate is now 1.25
+times larger, 2.87 pF for ATT11. The search must end at least two codes
+inside its range with the derived sigma taken 3% off either way (row
+att_range). The largest sigma is then 272.8 LSB at slow_cold and 428.9 LSB at
+fast_hot, and the search ends 123 codes inside the range at slow_cold
+(sampled_sigma, schematic, generator before the servo of note 2.7).
+
+4.10 OUT beyond the rails
+-------------------------
+
+At the tails of the stimulus OUT leaves the VDDA rails (calpath at slow_hot,
+-0.03 V to 1.23 V), which forward-biases the diffusions of the gates. A DC
+transfer of the calibration sampling path (bench caltransfer, sampler, cdac
+and core, OUT driven through 1 kΩ in 21 steps from -1.0 V to +1.0 V
+differential, code taken from the top plates) shows that the path stays
+straight where it matters. The density of codes at the seven top-bit
+boundaries is off the Gaussian by 0.084% at most at slow_hot and 0.60% at
+fast_hot, at the boundary of -400 LSB, against 1% (make caltransfer,
+schematic). The transfer bends only beyond -0.8 V, outside the scale.

@@ -43,30 +43,37 @@ The findings below were fixed in the plan before the blocks were drawn up.
        steps, each rounded to half an LSB, and the output is truncated once.
      - pytest of the golden calibration (offsets of 0.5 LSB either way give no
        missing code and DNL within 0.5 LSB), rows dnl and missing_codes.
-     - Half-LSB raw code built in the logic and the core. Golden calibration,
-       model and rows not built yet.
+     - Half-LSB raw code built in the logic and the core. The pytests of the
+       golden calibration (tests/test_calibration.py) pass, and row
+       golden_missing_codes is met on 40 samples at slow_hot (golden model on
+       schematic mismatch decks). The model and its rows are not built yet.
    * - R2
      - The P\ :sup:`-1` ROM was fixed at a mean of 528 while the noise mean is
        528 + O, which moves D(i) by 0.24 LSB at boundary 128 for O = 5 LSB.
      - serious
      - D(i) gets the term -O·Bw·(128i - 528)/256².
      - pytest with offsets of -6, 0 and +6 LSB on an ideal converter.
-     - Not built yet (correction step).
+     - Golden calibration built and its pytest passes. The correction step of
+       the logic is not built yet.
    * - R3
      - Counting and sigma error at a bin width of 16 codes reached 0.44 LSB at
        three standard deviations.
      - moderate
      - Bins of 8 codes, sigma within 0.4%, last three search steps of 2\
        :sup:`18` samples.
-     - Model bench prints the final sigma error, pytest spread of D over seeds.
-     - Not built yet (sigma search, model).
+     - Model bench prints the final sigma error, spread of D over seeds
+       (make calibration-spread).
+     - Spread over 100 seeds (golden model): 3 sigma of D at the outer
+       boundary 0.262 LSB, sigma error 0.447% rms. Both sit at or just above
+       the plan's figures. The model is not built yet.
    * - R4
      - The table formula had the wrong sign above mid-scale and doubled a
        3 LSB MSB error to 6 LSB.
      - moderate
      - T2[k] - T2[k-1] = D(k), referred to the mid-scale boundary.
      - pytest of an injected +3 LSB MSB error.
-     - Not built yet (correction step).
+     - Golden calibration built and its pytest passes. The correction step of
+       the logic is not built yet.
    * - R5
      - The DAC's end state, which carries the comparator offset, was handed
        back to the 1 MΩ OUT node every calibration cycle and shifted the noise
@@ -107,7 +114,10 @@ The findings below were fixed in the plan before the blocks were drawn up.
        alone and CAL_FAIL is set.
      - Logic bench case with the noise input stuck.
      - Check step built. The sigma search is not built, so every calibration
-       ends with CAL_FAIL. The logic bench is not built yet.
+       ends with CAL_FAIL. The logic bench is not built yet. The golden
+       calibration showed that \|D(i)\| cannot exceed Bw/2 = 4 LSB with bins
+       of 8 codes, so the 16 LSB limit never trips and only the ATT range
+       catches a failed calibration. Its pytest is kept as a listed miss.
    * - R9
      - Comparator noise was not referred through the top-plate gain, so the
        0.6 mV row was 0.67 mV at the input.
@@ -174,10 +184,13 @@ where it held.
        ATT wired in reverse order in the top netlist would pass every bench.
      - serious
      - Inject a known differential signal at the noise generator through a
-       real impedance, and add calibration-mode codes at several ATT values
-       to the code error.
-     - None yet.
-     - Open, listed in signoff/pending.
+       real impedance, and hold calibration-mode codes at several ATT values
+       to the attenuator's gains.
+     - Bench calcodes: the macro and its logic convert a 250 kHz signal fed
+       through 1 MΩ into the generator, at ATT11, ATT8 and ATT5 alone, against
+       the charge model of the sampled transfer. Row cal_path_gain at
+       typical.
+     - Fixed.
    * - C4
      - The phase-margin rows could pass on the differential loop of a stage
        while its common-mode loop, of feedback factor 1, crosses near 25 MHz

@@ -17,8 +17,9 @@ capacitance, C0 the DAC or its matched dummy, Cp the rest of OUT and x the
 previous sample, which the DAC hands back with the gain h once its top plates
 return to VCM. The sample is d when SAMPLE falls, and its code in LSB is
 d / 1.5625 mV. Each
-setting's measured codes, less the offset of the VIN conversion at
-mid-scale, are fitted to the predicted ones by one gain, which must be 1.
+setting's measured codes after its first, less the offset of the VIN
+conversion at mid-scale, are fitted to the predicted ones by one gain, which
+must be 1.
 """
 
 import argparse
@@ -40,12 +41,12 @@ ATTENUATOR_NETLIST = Path(__file__).resolve().parent.parent / "circuits" / "atte
 CP_FARAD = 50e-15         # wiring, gate and hold junctions on OUT
 BIAS_OHM = 1.0e6
 
-# The top-plate gain, 0.97 in calpath, less the share of the bottom-plate
-# parasitics, about 0.2 pF against the 2.27 pF of the DAC
-HANDBACK = 0.9
+# The top-plate gain, 0.968 in calpath, times the share of the 2.27 pF DAC in
+# the 2.54 pF that the dummy matches, the rest being bottom-plate parasitics
+HANDBACK = 0.968 * 2.27 / 2.54
 
 # Cal-mode settings of the run, in conversion order after the VIN conversion
-SETTINGS = [0x800, 0x100, 0x020]
+SETTINGS = [0x800, 0x400, 0x200]
 CONVERSIONS_PER_SETTING = 3
 
 
@@ -173,11 +174,11 @@ def gain_errors(measured, predicted, offset):
     """Least-squares gain of measured against predicted codes for each setting, less 1, in percent."""
     errors = []
     for index in range(len(SETTINGS)):
-        first = index * CONVERSIONS_PER_SETTING + 1
-        pick = slice(first, first + CONVERSIONS_PER_SETTING)
+        first = index * CONVERSIONS_PER_SETTING + 2
+        pick = slice(first, first + CONVERSIONS_PER_SETTING - 1)
         x = np.array(measured[pick], dtype=float) - offset
         p = np.array(predicted[pick], dtype=float)
-        if len(x) != CONVERSIONS_PER_SETTING or np.sum(p * p) == 0:
+        if len(x) != CONVERSIONS_PER_SETTING - 1 or np.sum(p * p) == 0:
             raise WaveformError(f"setting {SETTINGS[index]:03x}: too few conversions")
         errors.append(100 * (float(np.sum(x * p) / np.sum(p * p)) - 1))
     return errors
@@ -191,12 +192,13 @@ def analyse(waves, area_scale=1.0):
     codes = [raw / 2 - RAW_MID / 2 for raw in raws[:needed]]
     offset = codes[0]
 
-    # ATT follows the schedule from the end of each setting's last conversion
+    # ATT is clear through the VIN conversion and follows the schedule from
+    # the end of the conversion before each setting
     time = waves["time"]
     level = 0.5 * float(np.median(waves["v(vddd)"]))
     strobe_ends = crossings(time, waves["v(strobe)"], level, rising=False)
-    changes = [(time[0], SETTINGS[0])]
-    for index in range(1, len(SETTINGS)):
+    changes = [(time[0], 0)]
+    for index in range(len(SETTINGS)):
         changes.append((strobe_ends[index * CONVERSIONS_PER_SETTING], SETTINGS[index]))
 
     vgng = waves["v(xanalog.gngp)"] - waves["v(xanalog.gngn)"]

@@ -30,8 +30,8 @@ def write_run(path, gain=1.0, swap_settings=False, drop=None, garble=False, offs
     vgng = 0.8 * np.sin(2 * math.pi * 250e3 * time + 0.3)
     settings = calcodes.SETTINGS[::-1] if swap_settings else calcodes.SETTINGS
     strobe_ends = [k * PERIOD + 0.96e-6 for k in range(conversions)]
-    changes = [(time[0], settings[0])] + [(strobe_ends[index * calcodes.CONVERSIONS_PER_SETTING], settings[index])
-                                          for index in range(1, len(settings))]
+    changes = [(time[0], 0)] + [(strobe_ends[index * calcodes.CONVERSIONS_PER_SETTING], settings[index])
+                                for index in range(len(settings))]
     samples = calcodes.predicted_samples(time, vgng, sample, cal_sel, changes)
     codes = [offset_lsb] + [gain * value / calcodes.LSB + offset_lsb for _, value in samples[:conversions - 1]]
 

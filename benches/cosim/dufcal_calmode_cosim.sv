@@ -41,8 +41,8 @@ module dufcal_calmode_cosim #(
     .gng_en    (lines_out[0])
   );
 
-  // The first conversion after reset is one of VIN. Then ATT11 alone, ATT8
-  // alone and ATT5 alone, gains near 0.47, 0.15 and 0.035, each for
+  // The first conversion after reset is one of VIN. Then ATT11 alone, ATT10
+  // alone and ATT9 alone, gains near 0.53, 0.40 and 0.28, each for
   // CONVERSIONS_PER_SETTING conversions.
   int conversion = 0;
 
@@ -57,8 +57,8 @@ module dufcal_calmode_cosim #(
   always @(conversion)
     case ((conversion - 1) / CONVERSIONS_PER_SETTING)
       0:       force logic_core.att = 12'h800;
-      1:       force logic_core.att = 12'h100;
-      2:       force logic_core.att = 12'h020;
+      1:       force logic_core.att = 12'h400;
+      2:       force logic_core.att = 12'h200;
       default: force logic_core.att = 12'h000;
     endcase
 

@@ -187,7 +187,7 @@ where it held.
        real impedance, and hold calibration-mode codes at several ATT values
        to the attenuator's gains.
      - Bench calcodes: the macro and its logic convert a 250 kHz signal fed
-       through 1 MΩ into the generator, at ATT11, ATT8 and ATT5 alone, against
+       through 1 MΩ into the generator, at ATT11, ATT10 and ATT9 alone, against
        the charge model of the sampled transfer. Row cal_path_gain at
        typical.
      - Fixed.

@@ -157,36 +157,4 @@ XBN2  BN2  DB2  ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=0.4u ngp=1 wn=0.15u
 XBN1  BN1  DB1  ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=0.4u ngp=1 wn=0.15u ngn=1 wd=0.2u
 XBN0  BN0  VSS  ZB VSS EN ENB VREFP VREFN VDDA VSS driver wp=0.4u ngp=1 wn=0.15u ngn=1 wd=0.2u
 
-* ------------------------------------------------------------------------------
-* Wire loads, estimates
-* ------------------------------------------------------------------------------
-
-* comparator inputs and clock
-CWTP  TOPP   VSS 5f
-CWTN  TOPN   VSS 5f
-CWCK  CLK    VSS 10f
-
-* driver control lines across the 24 drivers
-CWEN  EN     VSS 30f
-CWENB ENB    VSS 30f
-CWZB  ZB     VSS 30f
-
-* decision outputs to the logic
-CWCP  COMP_P VSS 15f
-CWCN  COMP_N VSS 15f
-
-* data inputs from the logic
-CWD11 D11   VSS 10f
-CWD10 D10   VSS 10f
-CWD9  D9    VSS 10f
-CWD8  D8    VSS 10f
-CWD7  D7    VSS 10f
-CWD6  D6    VSS 10f
-CWD5  D5    VSS 10f
-CWD4  D4    VSS 10f
-CWD3  D3    VSS 10f
-CWD2  D2    VSS 10f
-CWD1  D1    VSS 10f
-CWD0  D0    VSS 10f
-
 .ends core

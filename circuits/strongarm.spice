@@ -29,13 +29,4 @@ XCOP  OUTP VSS  cap_cmim w=5.1u l=5.1u
 XCMN  MIDN VSS  cap_cmim w=2.5u l=2.5u
 XCMP  MIDP VSS  cap_cmim w=2.5u l=2.5u
 
-* ------------------------------------------------------------------------------
-* Wire loads, estimates
-* ------------------------------------------------------------------------------
-
-CWON  OUTN VSS  2f
-CWOP  OUTP VSS  2f
-CWMN  MIDN VSS  1f
-CWMP  MIDP VSS  1f
-
 .ends strongarm

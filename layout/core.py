@@ -110,6 +110,7 @@ class Device:
         self.cell, self.active, self.strips, self.gates = mos_cell(kind, w, l, ng)
         self.gate_x = self.active.right + 0.33
         self.width = self.active.right + 0.48
+        self.space = 0.3
 
     def draw(self, x, baseline):
         """Place the device and return its terminals as (net, x, y_end, half_width)."""
@@ -150,8 +151,9 @@ class Device:
 # track. Devices never share a column, so the Metal1 lines from both sides pass
 # each other in the channel. Supplies are Metal1 rails on the far sides.
 
-def row(devices, y0, extra=None, ports_left=(), ports_right=(), right_edge=None):
-    """Draw one row from its bottom edge y0 and return (top edge, track y of each net)."""
+def row(devices, y0, extra=None, ports_left=(), ports_right=(), right_edge=None,
+        shielded=()):
+    """Draw one row from its bottom edge y0 and return (top edge, track y of each net, right end)."""
     extra = extra or {}
     n_height = max([d.active.height() for d in devices if d.kind == "n"] + [0.3])
     p_height = max([d.active.height() for d in devices if d.kind == "p"] + [0.3])
@@ -159,9 +161,12 @@ def row(devices, y0, extra=None, ports_left=(), ports_right=(), right_edge=None)
     x = DEVICES_X
     columns = []
     for device in devices:
+        x += device.space - 0.3
         columns.append(x)
         x += device.width + 0.3
     x_end = x
+    if right_edge is None:
+        right_edge = x_end + 0.5
 
     spans = {}
     xs = {}
@@ -193,9 +198,31 @@ def row(devices, y0, extra=None, ports_left=(), ports_right=(), right_edge=None)
     for net, positions in xs.items():
         spans[net] = (min(positions) - 0.15, max(max(positions) + 0.15, min(positions) + 0.85))
 
-    tracks = []
+    # Shielded pairs take the lowest tracks, each pair at one common length
+    # between two VSS tracks, so that both nets of a pair see the same
+    # neighbours and no other net runs beside them.
     track_of = {}
+    shield = None
+    shield_tracks = []
+    index = 0
+    for group in shielded:
+        shield_tracks.append(index)
+        extent = (min(spans[net][0] for net in group), max(spans[net][1] for net in group))
+        for net in group:
+            index += 1
+            spans[net] = extent
+            track_of[net] = index
+        index += 1
+    if shielded:
+        shield_tracks.append(index)
+        shield = (min(spans[net][0] for group in shielded for net in group),
+                  max(spans[net][1] for group in shielded for net in group))
+    first_free = index + 1 if shielded else 0
+
+    tracks = [float("inf")] * first_free
     for net in sorted(spans, key=lambda n: (spans[n][0], n)):
+        if net in track_of:
+            continue
         left, right = spans[net]
         for index, last in enumerate(tracks):
             if last + TRACK_GAP <= left:
@@ -227,6 +254,14 @@ def row(devices, y0, extra=None, ports_left=(), ports_right=(), right_edge=None)
             via("via2", bus_x + dx, rail_y)
         shape("m2", bus_x - 0.45, rail_y - 0.3, bus_x + 0.45, rail_y + 0.3)
 
+    # Lines to a shielded pair all run to the far track of the pair, so that
+    # both nets of the pair have equal lengths beside their neighbours.
+    pair_end = {}
+    for group in shielded:
+        ys = [track_y[net] for net in group]
+        for net in group:
+            pair_end[net] = {"n": max(ys), "p": min(ys)}
+
     # devices and their lines to rails and tracks
     for device, column in zip(devices, columns):
         baseline = baseline_n if device.kind == "n" else baseline_p
@@ -238,7 +273,8 @@ def row(devices, y0, extra=None, ports_left=(), ports_right=(), right_edge=None)
             else:
                 centre = strip.center().x
                 y = track_y[net]
-                shape("m1", strip.left, near, strip.right, y)
+                end = pair_end.get(net, {}).get(device.kind, y)
+                shape("m1", strip.left, near, strip.right, end)
                 via("via1", centre, y, "m1")
 
     # tracks, and their vias to the buses
@@ -247,6 +283,11 @@ def row(devices, y0, extra=None, ports_left=(), ports_right=(), right_edge=None)
         shape("m2", left, y - TRACK_WIDTH / 2, right_end, y + TRACK_WIDTH / 2)
         if net in BUS:
             via("via2", BUS[net][0], y)
+    if shield:
+        for index in shield_tracks:
+            y = channel_bottom + 0.3 + TRACK_PITCH * index
+            shape("m2", shield[0], y - TRACK_WIDTH / 2, shield[1], y + TRACK_WIDTH / 2)
+            via("via2", BUS["VSS"][0], y)
     for net in ports_left:
         label(net, 0.2, track_y[net])
     for net in ports_right:
@@ -278,38 +319,39 @@ def comparator_devices():
         n("XCKDN", 2, 0.13, "CLK", "CLKB", "VSS")]
 
     # The input pair is split into single fingers placed ABBA about the tail,
-    # with a shorted dummy at each end.
+    # with a shorted dummy at each end. The right half is mirrored.
     def half(side, mirror):
-        inp, inn = ("a", "b") if side == "left" else ("b", "a")
         mid, out, other = ("MIDN", "CN", "CP") if side == "left" else ("MIDP", "CP", "CN")
-        reset_mid = "XRMN" if side == "left" else "XRMP"
-        reset_out = "XRON" if side == "left" else "XROP"
-        latch_n = "XLNN" if side == "left" else "XLNP"
-        latch_p = "XLPN" if side == "left" else "XLPP"
-        devices = [
-            p(reset_mid, 1, 0.13, mid, "CLK", "VDDA", mirror=mirror),
-            n(latch_n, 2, 0.5, out, other, mid, ng=2, mirror=mirror),
-            p(latch_p, 2, 0.5, out, other, "VDDA", ng=2, mirror=mirror),
-            p(reset_out, 1, 0.13, out, "CLK", "VDDA", mirror=mirror),
-            n("XDUM" + side, 1.5, 0.2, "VSS", "VSS", "VSS", mirror=mirror)]
-        if side == "left":
-            devices += [n("XINP" + inp, 1.5, 0.2, "MIDN", "TOPN", "TAIL", mirror=mirror),
-                        n("XINN" + inn, 1.5, 0.2, "MIDP", "TOPP", "TAIL", mirror=mirror)]
-        else:
-            devices += [n("XINP" + inp, 1.5, 0.2, "MIDN", "TOPN", "TAIL", mirror=mirror),
-                        n("XINN" + inn, 1.5, 0.2, "MIDP", "TOPP", "TAIL", mirror=mirror)]
-        return devices
+        suffix = "N" if side == "left" else "P"
+        return [
+            p("XRM" + suffix, 1, 0.13, mid, "CLK", "VDDA", mirror=mirror),
+            n("XLN" + suffix, 2, 0.5, out, other, mid, ng=2, mirror=mirror),
+            p("XLP" + suffix, 2, 0.5, out, other, "VDDA", ng=2, mirror=mirror),
+            p("XRO" + suffix, 1, 0.13, out, "CLK", "VDDA", mirror=mirror),
+            n("XDUM" + side, 1.5, 0.2, "VSS", "VSS", "VSS", mirror=mirror),
+            n("XINP" + side, 1.5, 0.2, "MIDN", "TOPN", "TAIL", mirror=mirror),
+            n("XINN" + side, 1.5, 0.2, "MIDP", "TOPP", "TAIL", mirror=mirror)]
 
-    strongarm = half("left", False) + [n("XTAIL", 4, 0.13, "TAIL", "CLK", "VSS", ng=2)] \
-        + list(reversed(half("right", True)))
+    # The tail is split the same way, its drains outermost, so that each input
+    # gate line runs beside a TAIL strip and neither beside the clock.
+    tail = [n("XTAILleft", 2, 0.13, "VSS", "CLK", "TAIL"),
+            n("XTAILright", 2, 0.13, "VSS", "CLK", "TAIL", mirror=True)]
+    strongarm = half("left", False) + tail + list(reversed(half("right", True)))
 
+    # The latch inputs are mirrored about their own centre and sit next to
+    # the StrongARM, so that CN and CP see equal loads.
     latch = [
         n("XNS", 0.5, 0.13, "SET", "CN", "VSS"), p("XPS", 1, 0.13, "SET", "CN", "VDDA"),
+        p("XPR", 1, 0.13, "RST", "CP", "VDDA", mirror=True),
+        n("XNR", 0.5, 0.13, "RST", "CP", "VSS", mirror=True),
         p("XPBS", 2, 0.13, "PB", "SET", "VDDA"), p("XPBF", 2, 0.13, "COMP_N", "COMP_P", "PB"),
         n("XNBS", 0.5, 0.13, "COMP_N", "SET", "VSS"), n("XNBF", 0.5, 0.13, "COMP_N", "COMP_P", "VSS"),
         n("XNQF", 0.5, 0.13, "COMP_P", "COMP_N", "VSS"), n("XNQR", 0.5, 0.13, "COMP_P", "RST", "VSS"),
-        p("XPQF", 2, 0.13, "COMP_P", "COMP_N", "PQ"), p("XPQR", 2, 0.13, "PQ", "RST", "VDDA"),
-        p("XPR", 1, 0.13, "RST", "CP", "VDDA"), n("XNR", 0.5, 0.13, "RST", "CP", "VSS")]
+        p("XPQF", 2, 0.13, "COMP_P", "COMP_N", "PQ"), p("XPQR", 2, 0.13, "PQ", "RST", "VDDA")]
+
+    # clear space on both sides of the StrongARM against stray coupling
+    strongarm[0].space = 2.0
+    latch[0].space = 2.0
     return clock + strongarm + latch
 
 
@@ -371,7 +413,7 @@ for bit in range(12):
     driver_rows.append((f"BN{bit}", driver_devices(bit, n_select, zf, f"BN{bit}"), ()))
     driver_rows.append((f"BP{bit}", receivers + driver_devices(bit, f"DA{bit}", zf, f"BP{bit}"), (data,)))
 
-right_edge = max(DEVICES_X + sum(d.width + 0.3 for d in devices)
+right_edge = max(DEVICES_X + sum(d.width + d.space for d in devices)
                  for _, devices, _ in driver_rows) + 1.0
 
 y = 0.0
@@ -409,20 +451,18 @@ y = y_top + GROUP_GAP
 # comparator, with the node capacitors above it and each top plate brought
 # down to its track through a stack beside the devices of its net
 comparator = comparator_devices()
-cap_x = {}
 x = DEVICES_X
 for device in comparator:
-    for net in ("CN", "MIDN", "CP", "MIDP"):
-        if net in (device.drain, device.source):
-            cap_x.setdefault(net, []).append(x + device.width / 2)
+    x += device.space - 0.3
+    if device.name == "XTAILright":
+        centre = x - 0.15
     x += device.width + 0.3
-CAPS = [("MIDN", 2.5), ("CN", 5.1), ("CP", 5.1), ("MIDP", 2.5)]
-centre = (DEVICES_X + x) / 2
-pitch = 9.0
-stack_x = {net: centre + pitch * (index - 1.5) for index, (net, _) in enumerate(CAPS)}
+CAPS = [("CN", 5.1), ("MIDN", 2.5), ("MIDP", 2.5), ("CP", 5.1)]
+stack_x = {net: centre + 9.0 * (index - 1.5) for index, (net, _) in enumerate(CAPS)}
 y_top, track_y, comparator_right = row(
     comparator, y, {net: [stack_x[net]] for net, _ in CAPS},
-    ports_left=("TOPP", "TOPN", "COMP_CLK", "COMP_P", "COMP_N"))
+    ports_left=("TOPP", "TOPN", "COMP_CLK"), ports_right=("COMP_P", "COMP_N"),
+    shielded=(("TOPN", "TOPP"), ("MIDN", "MIDP"), ("CN", "CP")))
 
 cap_y = y_top + 1.5
 for net, size in CAPS:
@@ -435,7 +475,7 @@ for net, size in CAPS:
     shape("tm1", stack_x[net] - 0.82, track_y[net], stack_x[net] + 0.82, cap_y + 1.0)
 
 # bottom plates to VSS
-shape("m5", BUS["VSS"][0] - 0.5, cap_y - 0.6, stack_x["MIDP"] + 1.85, cap_y + 0.4)
+shape("m5", BUS["VSS"][0] - 0.5, cap_y - 0.6, stack_x["CP"] + 3.15, cap_y + 0.4)
 place(pcell("via_stack", b_layer="Metal3", t_layer="Metal5", vn_columns=2, vn_rows=2),
       pya.DTrans(BUS["VSS"][0], cap_y - 0.1))
 bus_span["VSS"][1] = cap_y - 0.1

@@ -47,11 +47,10 @@ def shape(layer, x1, y1, x2, y2, trans=None):
     top.shapes(LAYER[layer]).insert(box)
 
 
-def via(layer, x, y, pad_below=None, pad_above=None):
+def via(layer, x, y, pad=None):
     shape(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    for pad in (pad_below, pad_above):
-        if pad:
-            shape(pad, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    if pad:
+        shape(pad, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
 
 def label(net, x, y, metal="m2"):
@@ -86,14 +85,10 @@ def mos_cell(kind, w, l, ng):
     key = (kind, w, l, ng)
     if key not in _mos_cache:
         cell = pcell(kind + "mos", w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
-        dbu = layout.dbu
 
+        # The PCell repeats some shapes, so the boxes are made unique first
         def boxes(layer_name):
-            found = set()
-            index = layout.layer(*{"m1": (8, 0), "poly": (5, 0), "activ": (1, 0)}[layer_name])
-            for item in cell.shapes(index).each():
-                if item.is_box():
-                    found.add(item.box.to_dtype(dbu))
+            found = {item.dbox for item in cell.shapes(LAYER[layer_name]).each() if item.is_box()}
             return sorted(found, key=lambda b: (b.left, b.bottom))
 
         active = pya.DBox()
@@ -112,15 +107,20 @@ class Device:
         self.width = self.active.right + 0.48
         self.space = 0.3
 
+    def terminals(self):
+        """Nets of the strips and the gate, with their x in the device frame."""
+        found = [(self.source if index % 2 == 0 else self.drain, strip.center().x)
+                 for index, strip in enumerate(self.strips)]
+        return found + [(self.gate, self.gate_x)]
+
     def draw(self, x, baseline):
-        """Place the device and return its terminals as (net, x, y_end, half_width)."""
+        """Place the device and return each terminal as (net, box, channel end, far end)."""
         if self.kind == "n":
             trans = pya.DTrans(pya.DTrans.M90, x + self.width, baseline) if self.mirror \
                 else pya.DTrans(x, baseline)
         else:
             trans = pya.DTrans(pya.DTrans.R180, x + self.width, baseline) if self.mirror \
                 else pya.DTrans(pya.DTrans.M0, x, baseline)
-        self.trans = trans
         place(self.cell, trans)
 
         # gate bar and contact
@@ -172,20 +172,12 @@ def row(devices, y0, extra=None, ports_left=(), ports_right=(), right_edge=None,
     xs = {}
     baseline_n = y0 + 1.6
 
-    # terminals in device frames, for the extent of each net
-    probes = []
+    # extent of each net along the row
     for device, column in zip(devices, columns):
         rail = "VSS" if device.kind == "n" else "VDDA"
-        width = device.width
-        for index, strip in enumerate(device.strips):
-            net = device.source if index % 2 == 0 else device.drain
+        for net, u in device.terminals():
             if net != rail:
-                centre = (strip.left + strip.right) / 2
-                probes.append((net, column + (width - centre if device.mirror else centre)))
-        if device.gate != rail:
-            probes.append((device.gate, column + (width - device.gate_x if device.mirror else device.gate_x)))
-    for net, xpos in probes:
-        xs.setdefault(net, []).append(xpos)
+                xs.setdefault(net, []).append(column + (device.width - u if device.mirror else u))
     for net, positions in extra.items():
         xs.setdefault(net, []).extend(positions)
     for net in xs:
@@ -239,14 +231,13 @@ def row(devices, y0, extra=None, ports_left=(), ports_right=(), right_edge=None,
     baseline_p = channel_top + p_height
 
     # rails, taps and well
-    right = x_end
-    shape("m1", 0.0, baseline_n - 1.6, right, baseline_n - 0.75)
-    place(pcell("ptap1", w=f"{right - DEVICES_X:.2f}u", l="0.78u"),
+    shape("m1", 0.0, baseline_n - 1.6, x_end, baseline_n - 0.75)
+    place(pcell("ptap1", w=f"{x_end - DEVICES_X:.2f}u", l="0.78u"),
           pya.DTrans(DEVICES_X, baseline_n - 1.56))
-    shape("m1", 0.0, baseline_p + 0.75, right, baseline_p + 2.55)
-    place(pcell("ntap1", w=f"{right - DEVICES_X:.2f}u", l="1u"),
+    shape("m1", 0.0, baseline_p + 0.75, x_end, baseline_p + 2.55)
+    place(pcell("ntap1", w=f"{x_end - DEVICES_X:.2f}u", l="1u"),
           pya.DTrans(DEVICES_X, baseline_p + 1.5))
-    shape("nwell", DEVICES_X - 0.5, baseline_p - p_height - 0.4, right + 0.3, baseline_p + 2.74)
+    shape("nwell", DEVICES_X - 0.5, baseline_p - p_height - 0.4, x_end + 0.3, baseline_p + 2.74)
     for net, rail_y in (("VSS", baseline_n - 1.175), ("VDDA", baseline_p + 1.65)):
         bus_x = BUS[net][0]
         for dx in (-0.225, 0.225):
@@ -449,7 +440,8 @@ reach(track_y)
 y = y_top + GROUP_GAP
 
 # comparator, with the node capacitors above it and each top plate brought
-# down to its track through a stack beside the devices of its net
+# down to its track through a stack, the stacks placed symmetrically about
+# the centre of the StrongARM
 comparator = comparator_devices()
 x = DEVICES_X
 for device in comparator:
@@ -459,7 +451,7 @@ for device in comparator:
     x += device.width + 0.3
 CAPS = [("CN", 5.1), ("MIDN", 2.5), ("MIDP", 2.5), ("CP", 5.1)]
 stack_x = {net: centre + 9.0 * (index - 1.5) for index, (net, _) in enumerate(CAPS)}
-y_top, track_y, comparator_right = row(
+y_top, track_y, _ = row(
     comparator, y, {net: [stack_x[net]] for net, _ in CAPS},
     ports_left=("TOPP", "TOPN", "COMP_CLK"), ports_right=("COMP_P", "COMP_N"),
     shielded=(("TOPN", "TOPP"), ("MIDN", "MIDP"), ("CN", "CP")))

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 PYTHON  ?= python3
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/dufcal.toml
 CORE    := signoff/dufcal_core.toml
 BENCH   ?= top

@@ -193,11 +193,15 @@ these runs is the extracted one.
    * - comparator_noise, typical
      - noise_mv = 0.215 (t_int_ns = 0.683, top_plate_gain = 0.977)
      - extracted core, .noise estimate
+   * - comparator_noise, typical, ``--schematic``
+     - noise_mv = 0.250 (t_int_ns = 0.468, top_plate_gain = 0.981)
+     - schematic core without wire loads, .noise estimate
 
 The noise bench holds inner nodes of the comparator (xcore.xcmp.midn and
 xcore.xcmp.midp). signoff rewrote them as xcore.xcmp_midn and xcore.xcmp_midp,
 which are nets of the flat extracted netlist, so the holds sat on the real
-nodes and the run ended without an error.
+nodes and the run ended without an error. The extracted estimate is lower than the
+schematic one because the wiring lengthens the integration window.
 
 6 Failures and fixes
 ====================
@@ -228,8 +232,8 @@ now carries the wiring.
 ----------------------------------
 
 The first extracted comparator run (typical and slow_hot) held the input
-1.44 mV away from its set value before the measured edge, and then decided
-the wrong way at 0.8 mV. COMP_P and COMP_N ran from the left edge across the
+1.44 mV away from its set value before the measured edge, and its first
+evaluation did not set the latch the other way. COMP_P and COMP_N ran from the left edge across the
 whole row, and COMP_P lay beside TOPN for its full length (5.1 fF), so each
 decision of the latch moved TOPN. The latch outputs now leave at the right
 edge, next to the latch, and TOPN and TOPP have their own shielded tracks.
@@ -238,13 +242,21 @@ edge, next to the latch, and TOPN and TOPP have their own shielded tracks.
 --------------------------------------------
 
 With the inputs shielded, the input stayed within 0.01 mV of its set value,
-but at slow_hot the first evaluation (-0.71 mV) went the wrong way, while the
-schematic decided it correctly. MIDN carried 2.2 fF more wiring than MIDP and
-3.7 fF to CLK against 0.7 fF, because the tracks of the two nets had different
-neighbours. The fix was the set of measures of section 3 (pairs of tracks
-with shields, equal line lengths, mirrored halves, the split tail and the
-clear space), which brought the difference within each pair to 0.2 fF or less.
-The same bench then resolved both evaluations at slow_hot.
+but the comparator decided the wrong way at +0.8 mV at typical and slow_hot,
+while the schematic decided correctly. MIDN carried 2.2 fF more wiring than
+MIDP, and 3.7 fF to CLK against 0.7 fF, because the tracks of the two nets
+had different neighbours. MIDN, MIDP and CN, CP were then given shielded
+pairs of tracks like the inputs. Typical passed (3.81 ns), but the first
+evaluation at slow_hot (-0.71 mV) still went the wrong way. The outputs there
+fell together to about 0.46 V and stayed within 10 mV of each other for about
+3 ns, so differences of a few tenths of a femtofarad decided the result. The
+remaining differences came from the devices at both ends of the StrongARM
+(0.25 fF from MIDN to CLKB), from the latch inputs (0.14 fF from CN to VDDA
+more than from CP) and from lines to the nearer track of a pair being 0.6 um
+shorter. The lines to a pair now run to its far track, the latch inputs are
+mirrored, and the StrongARM has 2 um of clear space at each end. MIDN and
+MIDP then differ by 0.01 fF and CN and CP by 0.17 fF, and every corner passes
+(section 5).
 
 7 Loads against the former estimates
 ====================================

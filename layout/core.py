@@ -32,12 +32,15 @@ TRACK_WIDTH = 0.3
 TRACK_GAP   = 0.45    # between two nets sharing a track
 GROUP_GAP   = 1.2     # NWell top of one row to the substrate tap of the next
 
-# Vertical Metal3 buses on the left, with the width of each
-BUS = {"VSS":   (1.0, 1.0), "VDDA":  (2.4, 1.0), "VREFP": (3.6, 0.6),
-       "VREFN": (4.5, 0.6), "EN":    (5.3, 0.3), "ENB":   (5.9, 0.3),
-       "ZB":    (6.5, 0.3), "ZF":    (7.1, 0.3)}
-LINK_X  = 7.7         # column of the short DB links between paired rows
-DEVICES_X = 8.6       # left end of every device row
+# Vertical Metal3 buses on the left, with the width of each. EN and ENB
+# switch in opposite directions and load every driver, so the control buses
+# are spaced 1.2 um apart, and in each row their tracks have an empty track
+# beside them, to keep the enable delay down.
+BUS = {"VSS":   (1.0, 1.0),  "VDDA":  (2.4, 1.0), "VREFP": (3.6, 0.6),
+       "VREFN": (4.5, 0.6),  "EN":    (6.0, 0.3), "ENB":   (7.5, 0.3),
+       "ZB":    (9.0, 0.3),  "ZF":    (10.5, 0.3)}
+LINK_X  = 12.0        # column of the short DB links between paired rows
+DEVICES_X = 13.0      # left end of every device row
 
 
 def shape(layer, x1, y1, x2, y2, trans=None):
@@ -152,7 +155,7 @@ class Device:
 # each other in the channel. Supplies are Metal1 rails on the far sides.
 
 def row(devices, y0, extra=None, ports_left=(), ports_right=(), right_edge=None,
-        shielded=()):
+        shielded=(), isolated=()):
     """Draw one row from its bottom edge y0 and return (top edge, track y of each net, right end)."""
     extra = extra or {}
     n_height = max([d.active.height() for d in devices if d.kind == "n"] + [0.3])
@@ -210,6 +213,12 @@ def row(devices, y0, extra=None, ports_left=(), ports_right=(), right_edge=None,
         shield = (min(spans[net][0] for group in shielded for net in group),
                   max(spans[net][1] for group in shielded for net in group))
     first_free = index + 1 if shielded else 0
+
+    # Isolated nets follow, each with an empty track above it
+    for net in isolated:
+        if net in spans:
+            track_of[net] = first_free
+            first_free += 2
 
     tracks = [float("inf")] * first_free
     for net in sorted(spans, key=lambda n: (spans[n][0], n)):
@@ -370,20 +379,24 @@ DRIVER_SIZES = {11: (6, 3, 2.4, 2, 0.6), 10: (3, 2, 1.2, 1, 0.4), 9: (1.5, 1, 0.
 SMALL_DRIVER = (0.4, 1, 0.15, 1, 0.2)
 
 
+# The output devices and the enable gates come first, next to the buses, so
+# that the VREFP, VREFN, EN and ENB tracks of each row stay short. The output
+# then runs the rest of the row to the right edge, where the DAC load makes its
+# extra wiring negligible.
 def driver_devices(bit, select, zf, bottom):
     wp, ngp, wn, ngn, wd = DRIVER_SIZES.get(bit, SMALL_DRIVER)
     return [
+        p("XOUTP", wp, 0.13, bottom, "PG", "VREFP", ng=ngp),
+        n("XOUTN", wn, 0.13, bottom, "NG", "VREFN", ng=ngn),
+        p("XPNU", 4 * wd, 0.13, "NGP", "UP", "VDDA"), p("XPNE", 4 * wd, 0.13, "NG", "ENB", "NGP"),
+        n("XNNU", wd, 0.13, "NG", "UP", "VSS"), n("XNNE", wd, 0.13, "NG", "ENB", "VSS"),
+        p("XPGU", 2 * wd, 0.13, "PG", "UP", "VDDA"), p("XPGE", 2 * wd, 0.13, "PG", "EN", "VDDA"),
+        n("XNGU", 2 * wd, 0.13, "PG", "UP", "PGN"), n("XNGE", 2 * wd, 0.13, "PGN", "EN", "VSS"),
+        p("XPUP", 0.6, 0.13, "UP", "UPB", "VDDA"), n("XNUP", 0.3, 0.13, "UP", "UPB", "VSS"),
         p("XPSA", 0.6, 0.13, "SU", select, "VDDA"), p("XPSB", 0.6, 0.13, "SU", "ZB", "VDDA"),
         p("XPSF", 0.6, 0.13, "UPB", zf, "SU"),
         n("XNSA", 0.4, 0.13, "UPB", select, "SN"), n("XNSB", 0.4, 0.13, "SN", "ZB", "VSS"),
-        n("XNSF", 0.2, 0.13, "UPB", zf, "VSS"),
-        p("XPUP", 0.6, 0.13, "UP", "UPB", "VDDA"), n("XNUP", 0.3, 0.13, "UP", "UPB", "VSS"),
-        p("XPGU", 2 * wd, 0.13, "PG", "UP", "VDDA"), p("XPGE", 2 * wd, 0.13, "PG", "EN", "VDDA"),
-        n("XNGU", 2 * wd, 0.13, "PG", "UP", "PGN"), n("XNGE", 2 * wd, 0.13, "PGN", "EN", "VSS"),
-        p("XPNU", 4 * wd, 0.13, "NGP", "UP", "VDDA"), p("XPNE", 4 * wd, 0.13, "NG", "ENB", "NGP"),
-        n("XNNU", wd, 0.13, "NG", "UP", "VSS"), n("XNNE", wd, 0.13, "NG", "ENB", "VSS"),
-        p("XOUTP", wp, 0.13, bottom, "PG", "VREFP", ng=ngp),
-        n("XOUTN", wn, 0.13, bottom, "NG", "VREFN", ng=ngn)]
+        n("XNSF", 0.2, 0.13, "UPB", zf, "VSS")]
 
 
 # ------------------------------------------------------------------------------
@@ -425,7 +438,7 @@ for bottom, devices, ports in driver_rows:
             if net.startswith("DB") and net != "DB0":
                 links[net] = [LINK_X]
     y_top, track_y, _ = row(devices, y, links, ports_left=ports, ports_right=(bottom,),
-                            right_edge=right_edge)
+                            right_edge=right_edge, isolated=("EN", "ENB"))
     for net in links:
         link_y.setdefault(net, []).append(track_y[net])
         via("via2", LINK_X, track_y[net])
@@ -435,7 +448,8 @@ for bottom, devices, ports in driver_rows:
 for net, (y_low, y_high) in link_y.items():
     shape("m3", LINK_X - 0.15, y_low - 0.15, LINK_X + 0.15, y_high + 0.15)
 
-y_top, track_y, _ = row(control_devices(), y, ports_left=("DRV_EN", "ZERO"))
+y_top, track_y, _ = row(control_devices(), y, ports_left=("DRV_EN", "ZERO"),
+                        isolated=("EN", "ENB"))
 reach(track_y)
 y = y_top + GROUP_GAP
 

@@ -10,8 +10,8 @@ The core (comparator, SR latch, driver controls with their receivers, and the
 24 bottom-plate drivers of circuits/core.spice) is drawn by layout/core.py, a
 klayout.db script that places the PCells of the SG13_dev library one at a time
 and draws every wire itself. ``make gds`` writes build/gds/core.gds, and
-``make test`` builds it before the sign-off runs. The cell is 69.6 um wide and
-352.2 um tall (24,500 um2) and holds 553 transistors, two of them shorted
+``make test`` builds it before the sign-off runs. The cell is 74.0 um wide and
+396.6 um tall (29,400 um2) and holds 553 transistors, two of them shorted
 dummies, and four cap_cmim.
 
 1 Floorplan
@@ -29,7 +29,9 @@ bottom.
      - Contents
    * - BN0, BP0 to BN11, BP11
      - One driver a row, the N side of each bit below its P side. A P-side row
-       also holds the two receivers of its data bit (D to DB to DA).
+       also holds the two receivers of its data bit (D to DB to DA) at its
+       left end. The output devices and the enable gates follow, next to the
+       buses, and the select gates come last.
    * - Controls
      - Receivers of DRV_EN and ZERO, the EN and ENB buffers, the ZR delay
        chain, and the ZB and ZF buffers.
@@ -58,7 +60,10 @@ keeps one track in its row.
 
 The Metal3 buses (VSS, VDDA, VREFP, VREFN, EN, ENB, ZB, ZF) take their tracks
 through Via2 where the tracks cross them, and the rails through a
-Via1 and Via2 stack. DB of each bit reaches the N-side row below on a short
+Via1 and Via2 stack. EN and ENB switch in opposite directions and load all 24
+drivers, so the control buses are 1.2 um apart, and in every driver row and
+the control row EN and ENB take the lowest tracks with an empty track above
+each. DB of each bit reaches the N-side row below on a short
 Metal3 link. The top plates of the StrongARM capacitors come down to the
 tracks of their nets through a via stack from TopMetal1, and the bottom
 plates are joined on Metal5 and taken to the VSS bus.
@@ -94,8 +99,8 @@ The extracted wiring capacitance of each net of a pair is listed below (run
      - First net (fF)
      - Second net (fF)
    * - TOPN, TOPP
-     - 14.22
-     - 14.28
+     - 15.60
+     - 15.66
    * - MIDN, MIDP
      - 17.02
      - 17.03
@@ -153,9 +158,9 @@ specification's limit of 12 ns.
    * - DRC
      - 0 errors (density and antenna rules are not run by the command)
    * - LVS
-     - match, 557 devices in the extracted netlist
+     - match, 557 devices in the extracted netlist (553 MOS, 4 cap_cmim)
    * - t_resolve_ns, typical
-     - 3.14 ns
+     - 3.13 ns
    * - t_resolve_ns, slow_hot
      - 5.11 ns (worst corner)
    * - t_resolve_ns, slow_cold
@@ -263,8 +268,12 @@ MIDP then differ by 0.01 fF and CN and CP by 0.17 fF, and every corner passes
 
 The extracted wiring of the driver control lines is far above the estimates
 that the schematic carried, because EN, ENB and ZB run the full height of the
-core on Metal3 and along a track in each of the 24 driver rows. The nets are
-listed below (extracted wiring only, without gate capacitance).
+core on Metal3 and along a track in each of the 24 driver rows. In the first
+floorplan EN and ENB carried 345 fF and 366 fF, 143 fF of it between the two,
+mostly where their tracks lay side by side in the driver rows. Spacing the
+buses, moving the enable gates next to them and giving EN and ENB an empty
+track beside them halved both loads, at the cost of 44 um of height. The
+nets are listed below (extracted wiring only, without gate capacitance).
 
 .. list-table::
    :header-rows: 1
@@ -274,20 +283,25 @@ listed below (extracted wiring only, without gate capacitance).
      - Extracted (fF)
    * - EN
      - 30
-     - 345
+     - 155
    * - ENB
      - 30
-     - 366
+     - 147
    * - ZB
      - 30
-     - 260
+     - 341
    * - COMP_P, COMP_N
      - 15
      - 9.7, 9.1
+   * - D5 (each D line alike)
+     - 10
+     - 5.8
 
-The drivers therefore enable and release later than in the schematic. The
-whole-circuit bench (top), whose rows sample_order and drive_order bound that
-timing, was not run on the extracted core here.
+The drivers therefore enable and release later than in the schematic, and ZB
+follows ZERO later, which delays the release of the mid pattern and not the
+release of the drivers. No committed bench measures these delays, and the
+whole-circuit bench (top), whose rows sample_order and drive_order bound the
+enable timing, was not run on the extracted core here.
 
 8 Figure
 ========

@@ -190,10 +190,10 @@ these runs is the extracted one.
      - Figure
      - Source
    * - comparator, typical
-     - t_resolve_ns = 3.14
+     - t_resolve_ns = 3.135
      - extracted core
    * - comparator, slow_cold
-     - t_resolve_ns = 4.79
+     - t_resolve_ns = 4.790
      - extracted core
    * - comparator_noise, typical
      - noise_mv = 0.215 (t_int_ns = 0.683, top_plate_gain = 0.977)

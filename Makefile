@@ -3,7 +3,9 @@
 # ------------------------------------------------------------------------------
 
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/dufcal.toml
+CORE    := signoff/dufcal_core.toml
 BENCH   ?= top
 CORNER  ?= typical
 
@@ -11,9 +13,10 @@ RTL     := rtl/dufcal_logic.sv
 COSIM   := benches/cosim/dufcal_logic_cosim.sv
 CALMODE := benches/cosim/dufcal_calmode_cosim.sv
 
-.PHONY: all rtl top bench calpath caltransfer crossed calibration-spread pytest signoff test clean
+.PHONY: all rtl gds layout-figure top bench calpath caltransfer crossed calibration-spread pytest
+.PHONY: signoff signoff-macro signoff-core test clean
 
-all: rtl
+all: rtl gds
 
 # ------------------------------------------------------------------------------
 # Logic
@@ -30,24 +33,38 @@ build/rtl/dufcal_calmode.vvp: $(RTL) $(CALMODE)
 	iverilog -g2012 -Wall -Wno-timescale -o $@ -s dufcal_calmode_cosim $(RTL) $(CALMODE)
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+gds: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	mkdir -p $(@D)
+	$(KLAYOUT_PYTHON) layout/core.py $@
+
+# Layout plot for the documents, written only on request
+layout-figure: build/gds/core.gds
+	$(KLAYOUT_PYTHON) layout/render.py $< doc/figures/core_layout.png
+
+# ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 
 # Whole converter at typical, the main job
-top: rtl
+top: rtl gds
 	signoff sim $(CONFIG) top --corner typical
 
 # One bench at one corner: make bench BENCH=comparator CORNER=slow_cold
-bench: rtl
+bench: rtl gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Calibration sampling path at slow_hot, with the check of the sampled
 # transfer against its codes, outside CI
-calpath: rtl
+calpath: rtl gds
 	signoff sim $(CONFIG) calpath --corner slow_hot
 
 # DC transfer of the calibration sampling path at both hot corners, outside CI
-caltransfer:
+caltransfer: gds
 	for corner in slow_hot fast_hot; do signoff sim $(CONFIG) caltransfer --corner $$corner || exit 1; done
 
 # Crossed corners outside CI, each block's shortest bench at every crossing.
@@ -55,7 +72,7 @@ caltransfer:
 CROSSED_BENCHES := comparator comparator_noise gng_noise gng_loop gng_startup att_leak
 CROSSED_CORNERS := ss_cold_bcs ff_hot_low_wcs sf_low_cold sf_high_hot fs_low_cold fs_high_hot
 
-crossed: rtl $(addprefix build/crossed/,$(addsuffix .log,$(CROSSED_BENCHES)))
+crossed: rtl gds $(addprefix build/crossed/,$(addsuffix .log,$(CROSSED_BENCHES)))
 	@grep -h -E "^[a-z_]+ [a-z_]+: |^row " build/crossed/*.log
 
 build/crossed/%.log:
@@ -75,11 +92,17 @@ calibration-spread:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+# Every configuration in signoff/, the macro and the drawn core side by side
+signoff: signoff-macro signoff-core
+
+signoff-macro: rtl gds
 	signoff run $(CONFIG)
 
-test: rtl pytest
-	$(MAKE) signoff
+signoff-core: gds
+	signoff run $(CORE)
+
+test: rtl gds pytest
+	$(MAKE) -j2 signoff-macro signoff-core
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

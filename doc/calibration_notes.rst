@@ -334,77 +334,7 @@ and within 5% when the secant must reach two to four steps beyond it.
 4 Failures and limits found
 ===========================
 
-4.1 Redundant capacitor error taken for a segment error
--------------------------------------------------------
+The failures and limits met in the golden calibration and the mismatch
+bench, with their causes and fixes, are kept in the design notes
+(doc/design_notes.rst, section 7).
 
-A first test expected a redundant capacitor 2 LSB light to be corrected, and
-after calibration eight codes were still missing, 130 codes apart. The
-redundant capacitor switches inside every segment, so its error is a step
-that no table addressed by the top three bits can remove. The test now holds
-a 0.3 LSB error to no missing code and keeps the 2 LSB case as a known limit.
-
-4.2 The 16 LSB limit of the check cannot trip
----------------------------------------------
-
-A bin of 8 codes holds at most 4 codes of overlap or of gap at its boundary,
-so \|D(i)\| stays within Bw/2 = 4 LSB for any real step, and a stimulus stuck
-at zero gives D(i) = -8 LSB. An MSB 20 units heavy gives D(4) = 4.0 LSB, the
-table is accepted and the step is corrected by 4 LSB only. The test that
-expects CAL_FAIL in this case fails and is kept as a listed miss (strict
-xfail in tests/test_calibration.py). Steps above 4 LSB are under-corrected
-in the same way (an MSB 6 units heavy reads D(4) = 4 LSB). Within the
-mismatch of section 3.2 the largest \|D(i)\| is about 0.5 LSB, so the check
-rests on the ATT range alone.
-
-4.3 Sigma search beyond the target
-----------------------------------
-
-The share of hits in the outer intervals is largest near a sigma of 470 LSB
-and falls above it, so a trial sigma above about 1250 LSB reads as too
-small. A stimulus many times too large therefore keeps every bit and ends at
-ATT = 4095, where the check rejects it (generator sigma of 5000 LSB in the
-pytest). ATT = 0 is out of reach of any Gaussian stimulus, because the MSB
-trial would already be kept. It is reached by a level that does not scale
-with ATT, such as a dead generator with OUT pulled 470 LSB off by leakage,
-which fills the lower interval at every trial. Both ends are covered by a
-pytest.
-
-4.4 Offset term and a segment-4 error
--------------------------------------
-
-O is measured in segment 4, so an error of the top bits moves it by
-E(4) - E(3) as well as the input mean. Below mid-scale the offset term of
-D(i) then shifts the ROM by that error too, by Bw (128 i - 528) ΔE / 256^2,
-0.15 LSB at boundary 1 for an MSB 3 units heavy. For the mismatch of section
-3.2, where D(4) stays within 0.5 LSB, it is 0.02 LSB at most.
-
-4.5 Fixed regeneration time constant
-------------------------------------
-
-A first offset estimate used a fixed tau of 0.5 ns, taken from slow_hot. At
-fast_cold tau is 0.19 ns, and in a scratch analysis of bisection runs the
-secant was off by up to 9 mV there. tau is now timed in each run between
-0.1 V and 0.3 V of \|CP - CN\|.
-
-4.6 SR latch outputs both low near the threshold
-------------------------------------------------
-
-The first bisection read its decisions at COMP_P and COMP_N at 4.9 ns. At
-slow_hot, within about 0.5 mV of the threshold, CP and CN are still near
-their common mode of 0.45 V, both inverters ahead of the latch read them as
-low, and the latch holds both outputs low. The bisection then went either
-way. Decisions are now read at CP - CN, and the SR latch must agree where it
-has settled.
-
-4.7 Sign of the dummy term
---------------------------
-
-The first dummy term had the wrong sign. The pytest that converts with the
-charge of both top plates found it at once.
-
-4.8 Operating point
--------------------
-
-Direct Newton iterations never converged on the offset deck, so each
-operating point spent 100 iterations before gmin stepping. The deck sets
-noopiter, which saves about 13% of its run time.

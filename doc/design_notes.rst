@@ -280,11 +280,11 @@ and this acts as a high-pass at the conversion rate.
 The first model took the DAC as bringing no charge, and in a check against
 calpath at slow_hot it read 18.6% low, sample by sample. The DAC hands back
 g times the previous sample once its top plates return to VCM (design review
-R5), and with a hand-back gain of 0.9 (top-plate gain 0.97, less the share of
-about 0.2 pF of bottom-plate parasitics) the model follows the 20 codes of
-that run with a gain error of +0.37% and a residual of 12.6 LSB rms on a
-sigma of 215 LSB (calpath at slow_hot with the attenuator before note 4.9,
-schematic).
+R5). With a hand-back gain of 0.865, the top-plate gain of 0.968 times the
+share of the 2.27 pF DAC in the 2.54 pF that the dummy matches, the model
+follows the 20 codes of that run with a gain error of -0.13% and a residual
+of 14.3 LSB rms on a sigma of 216 LSB (calpath at slow_hot with the
+attenuator before note 4.9, schematic).
 
 4.9 Attenuator range short at slow_cold
 ---------------------------------------
@@ -310,3 +310,182 @@ straight where it matters. The density of codes at the seven top-bit
 boundaries is off the Gaussian by 0.084% at most at slow_hot and 0.60% at
 fast_hot, at the boundary of -400 LSB, against 1% (make caltransfer,
 schematic). The transfer bends only beyond -0.8 V, outside the scale.
+
+5 Crossed corners
+=================
+
+The locked corners move process, passives and supplies together. The
+crossings that the specification's ranges also allow were run once, outside
+CI, by ``make crossed`` (benches/crossed.toml), each block's shortest bench at
+each crossing. All figures are from the schematic.
+
+=================  =======  ======  ======  ======  ======  =============
+Crossing           Process  VDDA    VDDD    VDDH    Temp    res, cap, hbt
+=================  =======  ======  ======  ======  ======  =============
+ss_cold_bcs        ss       1.08 V  1.32 V  3.0 V   -40 °C  bcs
+ff_hot_low_wcs     ff       1.08 V  1.08 V  3.0 V   125 °C  wcs
+sf_low_cold        sf       1.08 V  1.32 V  3.0 V   -40 °C  typ
+sf_high_hot        sf       1.32 V  1.08 V  3.6 V   125 °C  typ
+fs_low_cold        fs       1.08 V  1.32 V  3.0 V   -40 °C  typ
+fs_high_hot        fs       1.32 V  1.08 V  3.6 V   125 °C  typ
+=================  =======  ======  ======  ======  ======  =============
+
+The results are listed below with the row that each figure is held to at
+the locked corners.
+
+=================  ==============  ==============  ===============  ==================
+Crossing           t_resolve_ns    noise_mv        out_cm_v         out_offset_abs_lsb
+                   (at most 12)    (at most 0.6)   (0.58 to 0.62)   (at most 0.5)
+=================  ==============  ==============  ===============  ==================
+ss_cold_bcs        3.06            0.172           0.600            0.00001
+ff_hot_low_wcs     2.43            0.363           0.605            0.95
+sf_low_cold        2.68            0.185           0.600            0.00006
+sf_high_hot        2.32            0.345           0.604            0.005
+fs_low_cold        2.26            0.194           0.600            0.00001
+fs_high_hot        2.12            0.348           0.604            0.082
+=================  ==============  ==============  ===============  ==================
+
+Two failures were met. At ff_hot_low_wcs the OUT offset is 0.95 LSB against
+the 0.5 LSB of row out_offset. VDDA is 1.08 V there, so the PMOS of each off
+calibration gate has its gate only 68 mV above a bottom plate held at VREFP
+and leaks from it into OUT. The offset moves D(i) by about 0.05 LSB at the
+outer boundary. Calibration gates split in two with a mid node held at VCM
+would remove it, and the case is listed in signoff/pending. At fs_low_cold
+the operating point of att_leak first failed after gmin and source stepping,
+and a .nodeset of OUT and the top plates at VCM made it fail again. It
+converged with the attenuator of note 4.9 and no .nodeset, and the bench
+stays without one.
+
+6 Layout of the core
+====================
+
+6.1 Buses that stopped short
+----------------------------
+
+The first LVS found EN, ENB and ZB open between the control row and the
+drivers. The bus tops were raised only for the driver rows, so the buses ended
+below the control row. The control row now raises them too.
+
+6.2 DB links without a via
+--------------------------
+
+The same run found every DB net open between its two rows. The Metal3 links
+were drawn, but no Via2 joined them to the tracks. The via is now drawn where
+each link meets its track.
+
+6.3 Estimated wire loads refused
+--------------------------------
+
+The first ``signoff run`` failed LVS because the schematic still held the
+ideal CW capacitors. They were removed from circuits/core.spice and
+circuits/strongarm.spice once the layout matched, and the extracted netlist
+now carries the wiring.
+
+6.4 Latch output coupled onto TOPN
+----------------------------------
+
+The first extracted comparator run (typical and slow_hot) held the input
+1.44 mV away from its set value before the measured edge, and its first
+evaluation did not set the latch the other way. COMP_P and COMP_N ran from the left edge across the
+whole row, and COMP_P lay beside TOPN for its full length (5.1 fF), so each
+decision of the latch moved TOPN. The latch outputs now leave at the right
+edge, next to the latch, and TOPN and TOPP have their own shielded tracks.
+
+6.5 Comparator offset from uneven parasitics
+--------------------------------------------
+
+With the inputs shielded, the input stayed within 0.01 mV of its set value,
+but the comparator decided the wrong way at +0.8 mV at typical and slow_hot,
+while the schematic decided correctly. MIDN carried 2.2 fF more wiring than
+MIDP, and 3.7 fF to CLK against 0.7 fF, because the tracks of the two nets
+had different neighbours. MIDN, MIDP and CN, CP were then given shielded
+pairs of tracks like the inputs. Typical passed (3.81 ns), but the first
+evaluation at slow_hot (-0.71 mV) still went the wrong way. The outputs there
+fell together to about 0.46 V and stayed within 10 mV of each other for about
+3 ns, so differences of a few tenths of a femtofarad decided the result. The
+remaining differences came from the devices at both ends of the StrongARM
+(0.25 fF from MIDN to CLKB), from the latch inputs (0.14 fF from CN to VDDA
+more than from CP) and from lines to the nearer track of a pair being 0.6 um
+shorter. The lines to a pair now run to its far track, the latch inputs are
+mirrored, and the StrongARM has 2 um of clear space at each end. MIDN and
+MIDP then differ by 0.01 fF and CN and CP by 0.17 fF, and every corner passes
+(layout notes, section 5).
+
+7 Golden calibration and mismatch bench
+=======================================
+
+7.1 Redundant capacitor error taken for a segment error
+-------------------------------------------------------
+
+A first test expected a redundant capacitor 2 LSB light to be corrected, and
+after calibration eight codes were still missing, 130 codes apart. The
+redundant capacitor switches inside every segment, so its error is a step
+that no table addressed by the top three bits can remove. The test now holds
+a 0.3 LSB error to no missing code and keeps the 2 LSB case as a known limit.
+
+7.2 The 16 LSB limit of the check cannot trip
+---------------------------------------------
+
+A bin of 8 codes holds at most 4 codes of overlap or of gap at its boundary,
+so \|D(i)\| stays within Bw/2 = 4 LSB for any real step, and a stimulus stuck
+at zero gives D(i) = -8 LSB. An MSB 20 units heavy gives D(4) = 4.0 LSB, the
+table is accepted and the step is corrected by 4 LSB only. The test that
+expects CAL_FAIL in this case fails and is kept as a listed miss (strict
+xfail in tests/test_calibration.py). Steps above 4 LSB are under-corrected
+in the same way (an MSB 6 units heavy reads D(4) = 4 LSB). Within the
+mismatch of the calibration notes (section 3.2) the largest \|D(i)\| is about
+0.5 LSB, so the check rests on the ATT range alone.
+
+7.3 Sigma search beyond the target
+----------------------------------
+
+The share of hits in the outer intervals is largest near a sigma of 470 LSB
+and falls above it, so a trial sigma above about 1250 LSB reads as too
+small. A stimulus many times too large therefore keeps every bit and ends at
+ATT = 4095, where the check rejects it (generator sigma of 5000 LSB in the
+pytest). ATT = 0 is out of reach of any Gaussian stimulus, because the MSB
+trial would already be kept. It is reached by a level that does not scale
+with ATT, such as a dead generator with OUT pulled 470 LSB off by leakage,
+which fills the lower interval at every trial. Both ends are covered by a
+pytest.
+
+7.4 Offset term and a segment-4 error
+-------------------------------------
+
+O is measured in segment 4, so an error of the top bits moves it by
+E(4) - E(3) as well as the input mean. Below mid-scale the offset term of
+D(i) then shifts the ROM by that error too, by Bw (128 i - 528) ΔE / 256^2,
+0.15 LSB at boundary 1 for an MSB 3 units heavy. For the mismatch of the
+calibration notes (section 3.2), where D(4) stays within 0.5 LSB, it is 0.02
+LSB at most.
+
+7.5 Fixed regeneration time constant
+------------------------------------
+
+A first offset estimate used a fixed tau of 0.5 ns, taken from slow_hot. At
+fast_cold tau is 0.19 ns, and in a scratch analysis of bisection runs the
+secant was off by up to 9 mV there. tau is now timed in each run between
+0.1 V and 0.3 V of \|CP - CN\|.
+
+7.6 SR latch outputs both low near the threshold
+------------------------------------------------
+
+The first bisection read its decisions at COMP_P and COMP_N at 4.9 ns. At
+slow_hot, within about 0.5 mV of the threshold, CP and CN are still near
+their common mode of 0.45 V, both inverters ahead of the latch read them as
+low, and the latch holds both outputs low. The bisection then went either
+way. Decisions are now read at CP - CN, and the SR latch must agree where it
+has settled.
+
+7.7 Sign of the dummy term
+--------------------------
+
+The first dummy term had the wrong sign. The pytest that converts with the
+charge of both top plates found it at once.
+
+7.8 Operating point
+-------------------
+
+Direct Newton iterations never converged on the offset deck, so each
+operating point spent 100 iterations before gmin stepping. The deck sets
+noopiter, which saves about 13% of its run time.

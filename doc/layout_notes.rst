@@ -211,57 +211,8 @@ schematic one because the wiring lengthens the integration window.
 6 Failures and fixes
 ====================
 
-6.1 Buses that stopped short
-----------------------------
-
-The first LVS found EN, ENB and ZB open between the control row and the
-drivers. The bus tops were raised only for the driver rows, so the buses ended
-below the control row. The control row now raises them too.
-
-6.2 DB links without a via
---------------------------
-
-The same run found every DB net open between its two rows. The Metal3 links
-were drawn, but no Via2 joined them to the tracks. The via is now drawn where
-each link meets its track.
-
-6.3 Estimated wire loads refused
---------------------------------
-
-The first ``signoff run`` failed LVS because the schematic still held the
-ideal CW capacitors. They were removed from circuits/core.spice and
-circuits/strongarm.spice once the layout matched, and the extracted netlist
-now carries the wiring.
-
-6.4 Latch output coupled onto TOPN
-----------------------------------
-
-The first extracted comparator run (typical and slow_hot) held the input
-1.44 mV away from its set value before the measured edge, and its first
-evaluation did not set the latch the other way. COMP_P and COMP_N ran from the left edge across the
-whole row, and COMP_P lay beside TOPN for its full length (5.1 fF), so each
-decision of the latch moved TOPN. The latch outputs now leave at the right
-edge, next to the latch, and TOPN and TOPP have their own shielded tracks.
-
-6.5 Comparator offset from uneven parasitics
---------------------------------------------
-
-With the inputs shielded, the input stayed within 0.01 mV of its set value,
-but the comparator decided the wrong way at +0.8 mV at typical and slow_hot,
-while the schematic decided correctly. MIDN carried 2.2 fF more wiring than
-MIDP, and 3.7 fF to CLK against 0.7 fF, because the tracks of the two nets
-had different neighbours. MIDN, MIDP and CN, CP were then given shielded
-pairs of tracks like the inputs. Typical passed (3.81 ns), but the first
-evaluation at slow_hot (-0.71 mV) still went the wrong way. The outputs there
-fell together to about 0.46 V and stayed within 10 mV of each other for about
-3 ns, so differences of a few tenths of a femtofarad decided the result. The
-remaining differences came from the devices at both ends of the StrongARM
-(0.25 fF from MIDN to CLKB), from the latch inputs (0.14 fF from CN to VDDA
-more than from CP) and from lines to the nearer track of a pair being 0.6 um
-shorter. The lines to a pair now run to its far track, the latch inputs are
-mirrored, and the StrongARM has 2 um of clear space at each end. MIDN and
-MIDP then differ by 0.01 fF and CN and CP by 0.17 fF, and every corner passes
-(section 5).
+The failures met while drawing the core, with their causes and fixes, are
+kept in the design notes (doc/design_notes.rst, section 6).
 
 7 Loads against the former estimates
 ====================================

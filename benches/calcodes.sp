@@ -93,12 +93,13 @@ XinCAL_START CAL_START_B CAL_START VDDD 0 sg13g2_buf_1
 * Run
 * ------------------------------------------------------------------------------
 
-* Conversion 0 converts VIN at mid-scale and gives the offset. Conversions 1
+* Simulator settings as in the top bench. Conversion 0 converts VIN at
+* mid-scale and gives the offset. Conversions 1
 * to 3 run at ATT11 alone, 4 to 6 at ATT10 alone and 7 to 9 at ATT9 alone.
 .control
 set num_threads=1
 set xtrtol=7
-option reltol=1e-3
+option reltol=1e-3 method=trap
 save v(VDDD) v(STROBE) v(R11) v(R10) v(R9) v(R8) v(R7) v(R6) v(R5) v(R4) v(R3) v(R2) v(R1) v(R0)
 + v(xanalog.gngp) v(xanalog.gngn) v(xanalog.SAMPLE) v(xanalog.CAL_SEL) v(xanalog.CALP) v(xanalog.CALN)
 tran 5n 10.25u uic

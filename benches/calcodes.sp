@@ -39,11 +39,11 @@ Rinn vcm_src VINN 1k
 * ------------------------------------------------------------------------------
 
 * A 250 kHz sine in antiphase drives the two noise-source nodes of the first
-* stage from its own mid-rail through 1 Mohm each, 0.2 mV a side after the
-* divider with the noise resistors, which the generator raises to about 2 V
-* peak to peak differential. Each conversion then meets a new phase, and the
-* smallest codes still sit some 40 LSB off zero at ATT9.
-.param amplitude = 0.4m
+* stage from its own mid-rail through 1 Mohm each, 0.1 mV a side after the
+* divider with the noise resistors, which the generator raises to about 1 V
+* peak differential. Each conversion then meets a new phase, and OUT stays
+* well inside the rails at ATT11.
+.param amplitude = 0.2m
 Vsigp sigp xanalog.xgng.vcm1 dc 0 sin(0 {amplitude} 250k 0 0 30)
 Vsign sign xanalog.xgng.vcm1 dc 0 sin(0 {-amplitude} 250k 0 0 30)
 Rsigp sigp xanalog.xgng.xchain.in1p 1meg

@@ -4,22 +4,29 @@
 # ------------------------------------------------------------------------------
 """Reads the waveforms that benches/calcodes.sp writes and prints its figures.
 
-The charge on OUT is followed through the run from the generator output
-that the run itself recorded:
+Two things are held. OUT must follow the generator by the gain of the
+selected attenuator capacitance S, a = S / (S + Cp + C0), with C0 the dummy
+that matches the DAC and Cp the rest of OUT. Between samplings, with the
+dummy on OUT,
 
-  between swaps    d += a dv,   a = S / (S + Cp + C0), and d decays on R (S + Cp + C0)
+  OUT(t1) = OUT(t0) exp(-(t1 - t0) / tau) + a * integral exp(-(t1 - u) / tau) dv(u)
+
+where v is the generator output and tau = 1 Mohm (S + Cp + C0). Each
+setting's steps of OUT are fitted to this by one gain, which must be 1. And
+every code of calibration mode, less the offset of the VIN conversion at
+mid-scale, must equal OUT when SAMPLE falls, in LSB.
+
+predicted_samples follows the charge on OUT through a whole run instead,
+for the check of the sampled transfer against calpath and for the sampled
+sigma:
+
+  between swaps    d += a dv, and d decays on tau
   DAC in           d  = [(S + Cp) d + C0 h x] / (S + Cp + C0)
   dummy back       d  = d (S + Cp) / (S + Cp + C0)
   ATT changed      d  = d (Cp + C0) / (S_new + Cp + C0)  (new capacitor from VCM)
 
-where d is the differential deviation of OUT, S the selected attenuator
-capacitance, C0 the DAC or its matched dummy, Cp the rest of OUT and x the
-previous sample, which the DAC hands back with the gain h once its top plates
-return to VCM. The sample is d when SAMPLE falls, and its code in LSB is
-d / 1.5625 mV. Each
-setting's measured codes after its first, less the offset of the VIN
-conversion at mid-scale, are fitted to the predicted ones by one gain, which
-must be 1.
+where x is the previous sample, which the DAC hands back with the gain h
+once its top plates return to VCM.
 """
 
 import argparse
@@ -35,7 +42,7 @@ LSB = 1.6 / 1024
 RAW_MID = 1056
 BITS = [f"v(r{bit})" for bit in range(11, -1, -1)]
 COLUMNS = ["time", "v(vddd)", "v(strobe)", *BITS, "v(xanalog.gngp)", "v(xanalog.gngn)",
-           "v(xanalog.sample)", "v(xanalog.cal_sel)"]
+           "v(xanalog.sample)", "v(xanalog.cal_sel)", "v(xanalog.calp)", "v(xanalog.caln)"]
 
 ATTENUATOR_NETLIST = Path(__file__).resolve().parent.parent / "circuits" / "attenuator.spice"
 CP_FARAD = 50e-15         # wiring, gate and hold junctions on OUT
@@ -170,21 +177,21 @@ def predicted_samples(time, vgng, sample, cal_sel, changes, area_scale=1.0):
     return samples
 
 
-def gain_errors(measured, predicted, offset):
-    """Least-squares gain of measured against predicted codes for each setting, less 1, in percent."""
-    errors = []
-    for index in range(len(SETTINGS)):
-        first = index * CONVERSIONS_PER_SETTING + 2
-        pick = slice(first, first + CONVERSIONS_PER_SETTING - 1)
-        x = np.array(measured[pick], dtype=float) - offset
-        p = np.array(predicted[pick], dtype=float)
-        if len(x) != CONVERSIONS_PER_SETTING - 1 or np.sum(p * p) == 0:
-            raise WaveformError(f"setting {SETTINGS[index]:03x}: too few conversions")
-        errors.append(100 * (float(np.sum(x * p) / np.sum(p * p)) - 1))
-    return errors
+def settled_step(time, vgng, out, start, end, selected):
+    """Step of OUT over [start, end] less its decay, and the step that the attenuator gain predicts."""
+    total = selected + CP_FARAD + dummy_farad()
+    tau = BIAS_OHM * total
+    inside = (time > start) & (time < end)
+    when = np.concatenate(([start], time[inside], [end]))
+    level = np.interp(when, time, vgng)
+    weight = np.exp(-(end - 0.5 * (when[1:] + when[:-1])) / tau)
+    predicted = selected / total * float(np.sum(weight * np.diff(level)))
+    measured = float(np.interp(end, time, out) - np.interp(start, time, out) * np.exp(-(end - start) / tau))
+    return measured, predicted
 
 
-def analyse(waves, area_scale=1.0):
+def analyse(waves):
+    """Offset, gain error of OUT in percent for each setting, and the largest code error in LSB."""
     raws = raw_codes(waves)
     needed = 1 + len(SETTINGS) * CONVERSIONS_PER_SETTING
     if len(raws) < needed:
@@ -192,22 +199,37 @@ def analyse(waves, area_scale=1.0):
     codes = [raw / 2 - RAW_MID / 2 for raw in raws[:needed]]
     offset = codes[0]
 
-    # ATT is clear through the VIN conversion and follows the schedule from
-    # the end of the conversion before each setting
     time = waves["time"]
     level = 0.5 * float(np.median(waves["v(vddd)"]))
-    strobe_ends = crossings(time, waves["v(strobe)"], level, rising=False)
-    changes = [(time[0], 0)]
-    for index in range(len(SETTINGS)):
-        changes.append((strobe_ends[index * CONVERSIONS_PER_SETTING], SETTINGS[index]))
-
     vgng = waves["v(xanalog.gngp)"] - waves["v(xanalog.gngn)"]
-    samples = predicted_samples(time, vgng, waves["v(xanalog.sample)"], waves["v(xanalog.cal_sel)"],
-                                changes, area_scale)
-    if len(samples) < needed - 1:
-        raise WaveformError(f"{len(samples)} calibration samplings, {needed - 1} needed")
-    predicted = [0.0] + [value / LSB for _, value in samples[:needed - 1]]
-    return codes, predicted, offset, gain_errors(codes, predicted, offset)
+    out = waves["v(xanalog.calp)"] - waves["v(xanalog.caln)"]
+    sample = waves["v(xanalog.sample)"]
+    cal = lambda when: float(np.interp(when, time, waves["v(xanalog.cal_sel)"])) > level
+    falls = [when for when in crossings(time, sample, level, rising=False) if cal(when)]
+    rises = crossings(time, sample, level, rising=True)
+    if len(falls) < needed - 1:
+        raise WaveformError(f"{len(falls)} calibration samplings, {needed - 1} needed")
+
+    # the dummy is back on OUT a few ns after SAMPLE falls and leaves when it
+    # rises
+    errors = []
+    for index, setting in enumerate(SETTINGS):
+        steps = []
+        # from each sampling of the setting to the next, short of the change of ATT
+        for conversion in range(index * CONVERSIONS_PER_SETTING + 1, (index + 1) * CONVERSIONS_PER_SETTING):
+            start = falls[conversion - 1] + 30e-9
+            later = rises[rises > start]
+            if not len(later):
+                raise WaveformError(f"conversion {conversion}: no sampling after it")
+            steps.append(settled_step(time, vgng, out, start, later[0] - 5e-9, selected_farad(setting)))
+        measured, predicted = np.array(steps).T
+        if np.sum(predicted ** 2) == 0:
+            raise WaveformError(f"setting {setting:03x}: the generator did not move")
+        errors.append(100 * (float(np.sum(measured * predicted) / np.sum(predicted ** 2)) - 1))
+
+    sampled = [float(np.interp(when, time, out)) / LSB for when in falls[:needed - 1]]
+    code_errors = [code - offset - value for code, value in zip(codes[1:], sampled)]
+    return codes, sampled, offset, errors, code_errors
 
 
 def main():
@@ -216,16 +238,17 @@ def main():
     arguments = parser.parse_args()
     directory = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        codes, predicted, offset, errors = analyse(read_waveforms(Path(directory) / arguments.waveforms))
+        codes, sampled, offset, errors, code_errors = analyse(read_waveforms(Path(directory) / arguments.waveforms))
     except (OSError, WaveformError) as error:
         print(f"calcodes: {error}", file=sys.stderr)
         return 1
-    for index, (code, expected) in enumerate(zip(codes, predicted)):
-        print(f"conversion {index}: code {code:+.1f} LSB, predicted {expected + (offset if index else 0):+.1f} LSB")
+    for index, (code, value) in enumerate(zip(codes[1:], sampled), start=1):
+        print(f"conversion {index}: code {code:+.1f} LSB, OUT at sampling {value + offset:+.1f} LSB")
     for setting, error in zip(SETTINGS, errors):
         print(f"att_{setting:03x}_gain_error_pct = {error:.3f}")
     print(f"offset_lsb = {offset:.2f}")
     print(f"cal_gain_error_pct = {max(abs(error) for error in errors):.3f}")
+    print(f"cal_code_error_lsb = {max(abs(error) for error in code_errors):.2f}")
     return 0
 
 

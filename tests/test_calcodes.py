@@ -23,17 +23,31 @@ def timing(conversions):
     return time, sample, cal_sel, strobe
 
 
-def write_run(path, gain=1.0, swap_settings=False, drop=None, garble=False, offset_lsb=3.0):
-    """A run whose codes are the model's own prediction, times gain, plus an offset."""
+def out_wave(time, vgng, settings, strobe_ends, gain=1.0):
+    """OUT as the attenuator drives it between samplings, with the setting of each conversion."""
+    out = np.zeros_like(time)
+    c0 = calcodes.dummy_farad()
+    for k in range(1, len(time)):
+        index = np.searchsorted(strobe_ends, time[k]) - 1
+        att = settings[index // calcodes.CONVERSIONS_PER_SETTING] if 0 <= index < 3 * calcodes.CONVERSIONS_PER_SETTING else 0
+        s = calcodes.selected_farad(att)
+        total = s + calcodes.CP_FARAD + c0
+        out[k] = out[k - 1] * math.exp(-STEP / (calcodes.BIAS_OHM * total)) + gain * s / total * (vgng[k] - vgng[k - 1])
+    return out
+
+
+def write_run(path, gain=1.0, swap_settings=False, drop=None, garble=False, offset_lsb=3.0, code_shift=0.0):
+    """A run whose OUT follows the attenuator, times gain, and whose codes are OUT at each sampling."""
     conversions = 1 + len(calcodes.SETTINGS) * calcodes.CONVERSIONS_PER_SETTING
     time, sample, cal_sel, strobe = timing(conversions + 1)
     vgng = 0.8 * np.sin(2 * math.pi * 250e3 * time + 0.3)
     settings = calcodes.SETTINGS[::-1] if swap_settings else calcodes.SETTINGS
-    strobe_ends = [k * PERIOD + 0.96e-6 for k in range(conversions)]
-    changes = [(time[0], 0)] + [(strobe_ends[index * calcodes.CONVERSIONS_PER_SETTING], settings[index])
-                                for index in range(len(settings))]
-    samples = calcodes.predicted_samples(time, vgng, sample, cal_sel, changes)
-    codes = [offset_lsb] + [gain * value / calcodes.LSB + offset_lsb for _, value in samples[:conversions - 1]]
+    strobe_ends = np.array([k * PERIOD + 0.96e-6 for k in range(conversions)])
+    out = out_wave(time, vgng, settings, strobe_ends, gain)
+    falls = calcodes.crossings(time, sample, VDDD / 2, rising=False)
+    falls = falls[falls > PERIOD]
+    codes = [offset_lsb] + [float(np.interp(when, time, out)) / calcodes.LSB + offset_lsb + code_shift
+                            for when in falls[:conversions - 1]]
 
     columns = {name: np.zeros_like(time) for name in calcodes.COLUMNS}
     columns["time"] = time
@@ -43,6 +57,8 @@ def write_run(path, gain=1.0, swap_settings=False, drop=None, garble=False, offs
     columns["v(xanalog.gngn)"] = 1.65 - vgng / 2
     columns["v(xanalog.sample)"] = sample
     columns["v(xanalog.cal_sel)"] = cal_sel
+    columns["v(xanalog.calp)"] = 0.6 + out / 2
+    columns["v(xanalog.caln)"] = 0.6 - out / 2
     for k, code in enumerate(codes):
         raw = int(round(2 * code + calcodes.RAW_MID))
         held = (time >= k * PERIOD + 0.9e-6) & (time < (k + 1) * PERIOD + 0.9e-6)
@@ -85,24 +101,33 @@ def test_larger_capacitor_gives_larger_sample():
     assert abs(large[1][1]) > 5 * abs(small[1][1])
 
 
-def test_matching_run_has_no_gain_error(tmp_path):
-    waves = calcodes.read_waveforms(write_run(tmp_path / "run.dat"))
-    codes, predicted, offset, errors = calcodes.analyse(waves)
-    # codes are whole half LSBs, a few percent of the smallest setting's
+def test_matching_run_has_no_error(tmp_path):
+    codes, sampled, offset, errors, code_errors = calcodes.analyse(calcodes.read_waveforms(write_run(tmp_path / "run.dat")))
     assert offset == pytest.approx(3.0, abs=0.01)
-    assert max(abs(error) for error in errors) < 5.0
+    assert max(abs(error) for error in errors) < 1.0
+    # codes are whole half LSBs
+    assert max(abs(error) for error in code_errors) <= 0.26
 
 
 def test_gain_of_two_is_a_hundred_percent(tmp_path):
-    waves = calcodes.read_waveforms(write_run(tmp_path / "run.dat", gain=2.0))
-    errors = calcodes.analyse(waves)[3]
-    assert all(error == pytest.approx(100, abs=5) for error in errors)
+    errors = calcodes.analyse(calcodes.read_waveforms(write_run(tmp_path / "run.dat", gain=2.0)))[3]
+    assert all(error == pytest.approx(100, abs=2) for error in errors)
+
+
+def test_half_gain_is_minus_fifty_percent(tmp_path):
+    errors = calcodes.analyse(calcodes.read_waveforms(write_run(tmp_path / "run.dat", gain=0.5)))[3]
+    assert all(error == pytest.approx(-50, abs=1) for error in errors)
 
 
 def test_settings_in_reverse_order_fail(tmp_path):
-    waves = calcodes.read_waveforms(write_run(tmp_path / "run.dat", swap_settings=True))
-    errors = calcodes.analyse(waves)[3]
-    assert max(abs(error) for error in errors) > 50
+    errors = calcodes.analyse(calcodes.read_waveforms(write_run(tmp_path / "run.dat", swap_settings=True)))[3]
+    assert max(abs(error) for error in errors) > 25
+
+
+def test_codes_off_by_three_lsb_show(tmp_path):
+    code_errors = calcodes.analyse(calcodes.read_waveforms(write_run(tmp_path / "run.dat", code_shift=3.0)))[4]
+    assert max(code_errors) == pytest.approx(3.0, abs=0.3)
+    assert min(code_errors) > 2.5
 
 
 def test_missing_column_fails(tmp_path):

@@ -10,16 +10,21 @@
 * Gain stage
 * ------------------------------------------------------------------------------
 
-* Differential gain 1 + 2*R2/R1 = 75 before the loop-gain loss, common-mode
-* gain 1. FBP and FBN are the feedback taps, kept apart from the OTA outputs so
-* that a loop-gain testbench can open them.
+* Differential gain 1 + 2*R2/R1 = 74 at 25 C before the loop-gain loss,
+* common-mode gain 1. FBP and FBN are the feedback taps, kept apart from the OTA
+* outputs so that a loop-gain testbench can open them.
+* About 5% of R1 is rsil, whose positive temperature coefficient against the
+* negative one of rhigh lowers the gain by 3% from 25 C to 125 C. This offsets
+* part of the rise of the source noise with temperature and narrows the spread
+* of the output over the corners.
 .subckt gng_stage INP INN OUTP OUTN FBP FBN PBIAS ENB VDDH VSS
 xap  INP xp OUTP PBIAS ENB VDDH VSS gng_ota
 xan  INN xn OUTN PBIAS ENB VDDH VSS gng_ota
 
 xr2p FBP xp VSS rhigh w=1u l=106u                       $ 157 kohm, light load on the output swing
 xr2n FBN xn VSS rhigh w=1u l=106u
-xr1  xp  xn VSS rhigh w=1u l=2.77u                      $ 4.26 kohm
+xr1  xp  r1m VSS rhigh w=1u l=2.64u                      $ 4.08 kohm
+xr1s r1m xn  VSS rsil  w=1u l=30u                       $ 0.21 kohm, 4.30 kohm in all
 
 * The lead capacitors cancel the pole of R2 with the OTA input capacitance,
 * which otherwise costs the common-mode loop most of its phase margin.
@@ -28,36 +33,99 @@ xc2n FBN xn cap_cmim w=12u l=12u
 .ends gng_stage
 
 * ------------------------------------------------------------------------------
+* Offset servo
+* ------------------------------------------------------------------------------
+
+* Integrates OUTP - OUTN and returns it to the stage input through a divider of
+* 1/33, so that no OTA offset is amplified to a stage output. The outputs are
+* balanced within the offset of the servo amplifier, while VS carries the input
+* offset of the stage times 33.
+* Both amplifier inputs see the same network, so that the two sag alike under
+* gmin stepping. With the plus input on a low-impedance common-mode tap the
+* operating point failed to converge at slow_cold.
+* VSF is the far side of the integrating capacitor, kept apart from the
+* amplifier output VS so that a loop-gain testbench can open the local loop.
+.subckt gng_servo OUTP OUTN VS VSF PBIAS ENB VDDH VSS
+
+* integrator
+xrip  OUTP sum  VSS rhigh w=0.5u l=7700u                    $ 25 Mohm, with 10 pF unity loop gain near 1.3 kHz
+xci1  sum  VSF  cap_cmim w=57.5u l=57.5u                    $ 5 pF, two make 10 pF
+xci2  sum  VSF  cap_cmim w=57.5u l=57.5u
+
+* reference, a copy of the integrator input
+xrin  OUTN ref  VSS rhigh w=0.5u l=7700u
+xcr1  ref  VSS  cap_cmim w=57.5u l=57.5u
+xcr2  ref  VSS  cap_cmim w=57.5u l=57.5u
+
+xamp  ref  sum  VS PBIAS ENB VDDH VSS gng_servo_amp
+
+* wire load estimates
+cw1   sum  VSS  10f
+cw2   ref  VSS  10f
+cw3   VSF  VSS  20f
+.ends gng_servo
+
+* ------------------------------------------------------------------------------
 * Signal chain
 * ------------------------------------------------------------------------------
 
-.subckt gng_chain OUTP OUTN O1P O1N F1P F1N O2P O2N F2P F2N PBIAS VCM1 VCM2 ENB VDDH VSS
+* Every load of a stage output hangs on its feedback tap (F1P, F2P), so that a
+* testbench sees the whole load current there. S1 and S2 are the servo
+* amplifier outputs, S1F and S2F the far sides of their integrating capacitors
+* and S1T and S2T the tops of their dividers, all kept apart so that a
+* loop-gain testbench can open each servo loop.
+.subckt gng_chain OUTP OUTN O1P O1N F1P F1N O2P O2N F2P F2N
++ S1 S1F S1T S2 S2F S2T PBIAS VCM1 VCM2 ENB VDDH VSS
 
 * noise source
-xrnp in1p VCM1 VSS rhigh w=0.5u l=308u                  $ 1 Mohm, 128 nV/rtHz at 25 C
-xrnn in1n VCM1 VSS rhigh w=0.5u l=308u
+* Each side is 1.11 Mohm together with the 0.29 Mohm Thevenin resistance of its
+* servo divider, whose noise is part of the source.
+xrnp  in1p m1p  VSS rhigh w=0.5u l=253u                     $ 0.82 Mohm, 136 nV/rtHz with the divider at 25 C
+xrnn  in1n m1n  VSS rhigh w=0.5u l=253u
 
-xs1  in1p in1n O1P O1N F1P F1N PBIAS ENB VDDH VSS gng_stage
+* stage-1 servo divider, n side a copy tied to VCM1
+xrap1 S1T  m1p  VSS rhigh w=0.5u l=2985u                    $ 9.7 Mohm, keeps the current into VCM1 below 0.1 uA
+xrbp1 m1p  VCM1 VSS rhigh w=0.5u l=92u                      $ 0.3 Mohm, ratio 1/33 for about 30 mV of range
+xran1 VCM1 m1n  VSS rhigh w=0.5u l=2985u
+xrbn1 m1n  VCM1 VSS rhigh w=0.5u l=92u
+
+xs1   in1p in1n O1P O1N F1P F1N PBIAS ENB VDDH VSS gng_stage
+xsv1  F1P  F1N  S1   S1F  PBIAS ENB VDDH VSS gng_servo
+
+* low-pass between the stages
+* A third pole near 700 kHz, with the two stage poles, cuts the noise above the
+* band so that 3.5 sigma of the total fits the stage-2 swing at VDDH = 3.0 V.
+xrlp  F1P  x1p  VSS rppd w=1u l=385u                        $ 99 kohm, rppd for a flat temperature coefficient
+xrln  F1N  x1n  VSS rppd w=1u l=385u
+xclp  x1p  VSS  cap_cmim w=39u l=39u                        $ 2.3 pF, pole at 700 kHz
+xcln  x1n  VSS  cap_cmim w=39u l=39u
 
 * coupling
-xcdp O1P  in2p cap_cmim w=57.5u l=57.5u                 $ 5 pF
-xcdn O1N  in2n cap_cmim w=57.5u l=57.5u
-xrdp in2p VCM2 VSS rhigh w=0.5u l=3700u                 $ 12 Mohm, corner 2.7 kHz
-xrdn in2n VCM2 VSS rhigh w=0.5u l=3700u
+xcdp  x1p  in2p cap_cmim w=57.5u l=57.5u                    $ 5 pF
+xcdn  x1n  in2n cap_cmim w=57.5u l=57.5u
+xrdp  in2p m2p  VSS rhigh w=0.5u l=3700u                    $ 12 Mohm, corner 2.6 kHz with the divider
+xrdn  in2n m2n  VSS rhigh w=0.5u l=3700u
 
-xs2  in2p in2n O2P O2N F2P F2N PBIAS ENB VDDH VSS gng_stage
+* stage-2 servo divider, as in stage 1
+xrap2 S2T  m2p  VSS rhigh w=0.5u l=2985u
+xrbp2 m2p  VCM2 VSS rhigh w=0.5u l=92u
+xran2 VCM2 m2n  VSS rhigh w=0.5u l=2985u
+xrbn2 m2n  VCM2 VSS rhigh w=0.5u l=92u
+
+xs2   in2p in2n O2P O2N F2P F2N PBIAS ENB VDDH VSS gng_stage
+xsv2  F2P  F2N  S2   S2F  PBIAS ENB VDDH VSS gng_servo
 
 * output isolation
-xrop O2P  OUTP VSS rppd w=1u l=7.4u                     $ 2 kohm
-xron O2N  OUTN VSS rppd w=1u l=7.4u
+xrop  F2P  OUTP VSS rppd w=1u l=7.4u                        $ 2 kohm
+xron  F2N  OUTN VSS rppd w=1u l=7.4u
 
 * wire load estimates
-cw1  in1p VSS 10f
-cw2  in1n VSS 10f
-cw3  in2p VSS 10f
-cw4  in2n VSS 10f
-cw5  OUTP VSS 30f
-cw6  OUTN VSS 30f
+cw1   in1p VSS 10f
+cw2   in1n VSS 10f
+cw3   in2p VSS 10f
+cw4   in2n VSS 10f
+cw5   OUTP VSS 30f
+cw6   OUTN VSS 30f
 
 .ends gng_chain
 
@@ -68,5 +136,6 @@ cw6  OUTN VSS 30f
 .subckt gng OUTP OUTN GNG_EN VDDD VDDH VSS
 xshift GNG_EN enh enb VDDD VDDH VSS gng_shifter
 xbias  pbias vcm1 vcm2 enh enb VDDH VSS gng_bias
-xchain OUTP OUTN o1p o1n o1p o1n o2p o2n o2p o2n pbias vcm1 vcm2 enb VDDH VSS gng_chain
+xchain OUTP OUTN o1p o1n o1p o1n o2p o2n o2p o2n s1 s1 s1 s2 s2 s2 pbias vcm1 vcm2 enb
++ VDDH VSS gng_chain
 .ends gng

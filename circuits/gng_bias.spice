@@ -5,8 +5,8 @@
 .subckt gng_bias PBIAS VCM1 VCM2 ENH ENB VDDH VSS
 
 * beta multiplier
-xmp1   PBIAS PBIAS VDDH VDDH sg13_hv_pmos w=4u   l=2u ng=1  $ reference unit of every PMOS source
-xmp2   nb    PBIAS VDDH VDDH sg13_hv_pmos w=4u   l=2u ng=1  $ matches xmp1
+xmp1   PBIAS PBIAS VDDH VDDH sg13_hv_pmos w=4u   l=1u ng=1  $ reference unit of every PMOS source, 1 um long to keep PBIAS light for start-up
+xmp2   nb    PBIAS VDDH VDDH sg13_hv_pmos w=4u   l=1u ng=1  $ matches xmp1
 xmn1   nb    nb    VSS  VSS  sg13_hv_nmos w=4u   l=2u ng=1
 xmn2   PBIAS nb    ns   VSS  sg13_hv_nmos w=32u  l=2u ng=8  $ ratio 8 to xmn1
 xrs    ns    VSS   VSS  rhigh w=1u l=45u                    $ 67 kohm, 1.5 uA at typical

@@ -28,6 +28,7 @@ xdut  outp outn en vddd vddh 0 gng
 xatt  outp outn attp attn hi lo lo lo lo lo lo lo lo lo lo lo hi lo vcm vdda 0 attenuator
 
 .control
+set num_threads=1
 save v(xdut.xbias.ns) i(vddh)
 tran 10n 50u
 

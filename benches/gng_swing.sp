@@ -93,8 +93,10 @@ let margin_s2  = lesser(v_s2 - low_s2, high_s2 - v_s2) - 3.5*sigma_s2_v
 
 let swing_margin_v = lesser(lesser(margin_o1p, margin_o1n), lesser(margin_o2p, margin_o2n))
 let swing_margin_v = lesser(swing_margin_v, lesser(margin_s1, margin_s2))
+let offset_o1_v = v_o1p - v_o1n
 let offset_o2_v = v_o2p - v_o2n
-print v_o2p low_o2p high_o2p sigma_o2_v sigma_s2_v offset_o2_v
+print v_o2p low_o2p high_o2p sigma_o2_v sigma_s2_v
+print offset_o1_v offset_o2_v v_s1 v_s2
 print margin_o1p margin_o1n margin_o2p margin_o2n margin_s1 margin_s2
 print swing_margin_v
 .endc

@@ -65,93 +65,95 @@ XIR  RESET_ENB RESET_EN       VDDA VSS inverter
 * Capacitors, ratio 1.7
 * ------------------------------------------------------------------------------
 
-XCP11 SWP11 INP cap_cmim w=43.720u     l=43.720u    $ 2.87 pF
-XCP10 SWP10 INP cap_cmim w=33.520u     l=33.520u    $ 1.69 pF
-XCP9  SWP9  INP cap_cmim w=25.690u     l=25.690u    $ 994 fF
-XCP8  SWP8  INP cap_cmim w=19.695u     l=19.695u    $ 585 fF
-XCP7  SWP7  INP cap_cmim w=15.090u     l=15.090u    $ 344 fF
-XCP6  SWP6  INP cap_cmim w=11.560u     l=11.560u    $ 202 fF
-XCP5  SWP5  INP cap_cmim w=8.850u      l=8.850u     $ 119 fF
-XCP4  SWP4  INP cap_cmim w=6.775u      l=6.775u     $ 70 fF
-XCP3  SWP3  INP cap_cmim w=5.180u      l=5.180u     $ 41 fF
-XCP2  SWP2  INP cap_cmim w=3.965u      l=3.965u     $ 24 fF
-XCP1  SWP1  INP cap_cmim w=3.025u      l=3.025u     $ 14.2 fF
-XCP0  SWP0  INP cap_cmim w=2.310u      l=2.310u     $ 8.4 fF
+XCP11 SWP11 INP cap_cmim w=61.830u     l=61.830u    $ 5.74 pF
+XCP10 SWP10 INP cap_cmim w=47.405u     l=47.405u    $ 3.38 pF
+XCP9  SWP9  INP cap_cmim w=36.330u     l=36.330u    $ 1.99 pF
+XCP8  SWP8  INP cap_cmim w=27.855u     l=27.855u    $ 1.17 pF
+XCP7  SWP7  INP cap_cmim w=21.340u     l=21.340u    $ 687 fF
+XCP6  SWP6  INP cap_cmim w=16.350u     l=16.350u    $ 404 fF
+XCP5  SWP5  INP cap_cmim w=12.515u     l=12.515u    $ 237 fF
+XCP4  SWP4  INP cap_cmim w=9.580u      l=9.580u     $ 139 fF
+XCP3  SWP3  INP cap_cmim w=7.325u      l=7.325u     $ 82 fF
+XCP2  SWP2  INP cap_cmim w=5.605u      l=5.605u     $ 48 fF
+XCP1  SWP1  INP cap_cmim w=4.280u      l=4.280u     $ 28 fF
+XCP0  SWP0  INP cap_cmim w=3.265u      l=3.265u     $ 16.5 fF
 
-XCN11 SWN11 INN cap_cmim w=43.720u     l=43.720u    $ 2.87 pF
-XCN10 SWN10 INN cap_cmim w=33.520u     l=33.520u    $ 1.69 pF
-XCN9  SWN9  INN cap_cmim w=25.690u     l=25.690u    $ 994 fF
-XCN8  SWN8  INN cap_cmim w=19.695u     l=19.695u    $ 585 fF
-XCN7  SWN7  INN cap_cmim w=15.090u     l=15.090u    $ 344 fF
-XCN6  SWN6  INN cap_cmim w=11.560u     l=11.560u    $ 202 fF
-XCN5  SWN5  INN cap_cmim w=8.850u      l=8.850u     $ 119 fF
-XCN4  SWN4  INN cap_cmim w=6.775u      l=6.775u     $ 70 fF
-XCN3  SWN3  INN cap_cmim w=5.180u      l=5.180u     $ 41 fF
-XCN2  SWN2  INN cap_cmim w=3.965u      l=3.965u     $ 24 fF
-XCN1  SWN1  INN cap_cmim w=3.025u      l=3.025u     $ 14.2 fF
-XCN0  SWN0  INN cap_cmim w=2.310u      l=2.310u     $ 8.4 fF
+XCN11 SWN11 INN cap_cmim w=61.830u     l=61.830u    $ 5.74 pF
+XCN10 SWN10 INN cap_cmim w=47.405u     l=47.405u    $ 3.38 pF
+XCN9  SWN9  INN cap_cmim w=36.330u     l=36.330u    $ 1.99 pF
+XCN8  SWN8  INN cap_cmim w=27.855u     l=27.855u    $ 1.17 pF
+XCN7  SWN7  INN cap_cmim w=21.340u     l=21.340u    $ 687 fF
+XCN6  SWN6  INN cap_cmim w=16.350u     l=16.350u    $ 404 fF
+XCN5  SWN5  INN cap_cmim w=12.515u     l=12.515u    $ 237 fF
+XCN4  SWN4  INN cap_cmim w=9.580u      l=9.580u     $ 139 fF
+XCN3  SWN3  INN cap_cmim w=7.325u      l=7.325u     $ 82 fF
+XCN2  SWN2  INN cap_cmim w=5.605u      l=5.605u     $ 48 fF
+XCN1  SWN1  INN cap_cmim w=4.280u      l=4.280u     $ 28 fF
+XCN0  SWN0  INN cap_cmim w=3.265u      l=3.265u     $ 16.5 fF
 
 * ------------------------------------------------------------------------------
 * Switches
 * ------------------------------------------------------------------------------
 
-* Widths scale with the capacitor down to the minimum width. 10 um for 2.87 pF
-* gives 1.7 kohm and 4.8 ns at worst over 0 to VDDA at slow_cold.
-XTP11 SWP11 OUTP SEL11 SEL11_N VDDA VSS tgate wn=10u     wp=13.334u ngn=4 ngp=4
-XTP10 SWP10 OUTP SEL10 SEL10_N VDDA VSS tgate wn=5.883u  wp=7.844u  ngn=4 ngp=4
-XTP9  SWP9  OUTP SEL9  SEL9_N  VDDA VSS tgate wn=3.46u   wp=4.614u  ngn=2 ngp=2
-XTP8  SWP8  OUTP SEL8  SEL8_N  VDDA VSS tgate wn=2.035u  wp=2.714u  ngn=1 ngp=1
-XTP7  SWP7  OUTP SEL7  SEL7_N  VDDA VSS tgate wn=1.198u  wp=1.596u  ngn=1 ngp=1
-XTP6  SWP6  OUTP SEL6  SEL6_N  VDDA VSS tgate wn=0.704u  wp=0.939u  ngn=1 ngp=1
-XTP5  SWP5  OUTP SEL5  SEL5_N  VDDA VSS tgate wn=0.414u  wp=0.552u  ngn=1 ngp=1
-XTP4  SWP4  OUTP SEL4  SEL4_N  VDDA VSS tgate wn=0.244u  wp=0.325u  ngn=1 ngp=1
-XTP3  SWP3  OUTP SEL3  SEL3_N  VDDA VSS tgate wn=0.15u   wp=0.2u    ngn=1 ngp=1
-XTP2  SWP2  OUTP SEL2  SEL2_N  VDDA VSS tgate wn=0.15u   wp=0.2u    ngn=1 ngp=1
-XTP1  SWP1  OUTP SEL1  SEL1_N  VDDA VSS tgate wn=0.15u   wp=0.2u    ngn=1 ngp=1
-XTP0  SWP0  OUTP SEL0  SEL0_N  VDDA VSS tgate wn=0.15u   wp=0.2u    ngn=1 ngp=1
+* Widths scale with the capacitor down to the minimum width. 20 um for 5.74 pF
+* gives 0.85 kohm and 4.9 ns at worst over 0 to VDDA at slow_cold.
+XTP11 SWP11 OUTP SEL11 SEL11_N VDDA VSS tgate wn=20u     wp=26.668u ngn=4 ngp=4
+XTP10 SWP10 OUTP SEL10 SEL10_N VDDA VSS tgate wn=11.766u wp=15.688u ngn=4 ngp=4
+XTP9  SWP9  OUTP SEL9  SEL9_N  VDDA VSS tgate wn=6.92u   wp=9.228u  ngn=2 ngp=2
+XTP8  SWP8  OUTP SEL8  SEL8_N  VDDA VSS tgate wn=4.07u   wp=5.428u  ngn=1 ngp=1
+XTP7  SWP7  OUTP SEL7  SEL7_N  VDDA VSS tgate wn=2.396u  wp=3.192u  ngn=1 ngp=1
+XTP6  SWP6  OUTP SEL6  SEL6_N  VDDA VSS tgate wn=1.408u  wp=1.878u  ngn=1 ngp=1
+XTP5  SWP5  OUTP SEL5  SEL5_N  VDDA VSS tgate wn=0.828u  wp=1.104u  ngn=1 ngp=1
+XTP4  SWP4  OUTP SEL4  SEL4_N  VDDA VSS tgate wn=0.488u  wp=0.65u   ngn=1 ngp=1
+XTP3  SWP3  OUTP SEL3  SEL3_N  VDDA VSS tgate wn=0.3u    wp=0.4u    ngn=1 ngp=1
+XTP2  SWP2  OUTP SEL2  SEL2_N  VDDA VSS tgate wn=0.3u    wp=0.4u    ngn=1 ngp=1
+XTP1  SWP1  OUTP SEL1  SEL1_N  VDDA VSS tgate wn=0.3u    wp=0.4u    ngn=1 ngp=1
+XTP0  SWP0  OUTP SEL0  SEL0_N  VDDA VSS tgate wn=0.3u    wp=0.4u    ngn=1 ngp=1
 
-XTN11 SWN11 OUTN SEL11 SEL11_N VDDA VSS tgate wn=10u     wp=13.334u ngn=4 ngp=4
-XTN10 SWN10 OUTN SEL10 SEL10_N VDDA VSS tgate wn=5.883u  wp=7.844u  ngn=4 ngp=4
-XTN9  SWN9  OUTN SEL9  SEL9_N  VDDA VSS tgate wn=3.46u   wp=4.614u  ngn=2 ngp=2
-XTN8  SWN8  OUTN SEL8  SEL8_N  VDDA VSS tgate wn=2.035u  wp=2.714u  ngn=1 ngp=1
-XTN7  SWN7  OUTN SEL7  SEL7_N  VDDA VSS tgate wn=1.198u  wp=1.596u  ngn=1 ngp=1
-XTN6  SWN6  OUTN SEL6  SEL6_N  VDDA VSS tgate wn=0.704u  wp=0.939u  ngn=1 ngp=1
-XTN5  SWN5  OUTN SEL5  SEL5_N  VDDA VSS tgate wn=0.414u  wp=0.552u  ngn=1 ngp=1
-XTN4  SWN4  OUTN SEL4  SEL4_N  VDDA VSS tgate wn=0.244u  wp=0.325u  ngn=1 ngp=1
-XTN3  SWN3  OUTN SEL3  SEL3_N  VDDA VSS tgate wn=0.15u   wp=0.2u    ngn=1 ngp=1
-XTN2  SWN2  OUTN SEL2  SEL2_N  VDDA VSS tgate wn=0.15u   wp=0.2u    ngn=1 ngp=1
-XTN1  SWN1  OUTN SEL1  SEL1_N  VDDA VSS tgate wn=0.15u   wp=0.2u    ngn=1 ngp=1
-XTN0  SWN0  OUTN SEL0  SEL0_N  VDDA VSS tgate wn=0.15u   wp=0.2u    ngn=1 ngp=1
+XTN11 SWN11 OUTN SEL11 SEL11_N VDDA VSS tgate wn=20u     wp=26.668u ngn=4 ngp=4
+XTN10 SWN10 OUTN SEL10 SEL10_N VDDA VSS tgate wn=11.766u wp=15.688u ngn=4 ngp=4
+XTN9  SWN9  OUTN SEL9  SEL9_N  VDDA VSS tgate wn=6.92u   wp=9.228u  ngn=2 ngp=2
+XTN8  SWN8  OUTN SEL8  SEL8_N  VDDA VSS tgate wn=4.07u   wp=5.428u  ngn=1 ngp=1
+XTN7  SWN7  OUTN SEL7  SEL7_N  VDDA VSS tgate wn=2.396u  wp=3.192u  ngn=1 ngp=1
+XTN6  SWN6  OUTN SEL6  SEL6_N  VDDA VSS tgate wn=1.408u  wp=1.878u  ngn=1 ngp=1
+XTN5  SWN5  OUTN SEL5  SEL5_N  VDDA VSS tgate wn=0.828u  wp=1.104u  ngn=1 ngp=1
+XTN4  SWN4  OUTN SEL4  SEL4_N  VDDA VSS tgate wn=0.488u  wp=0.65u   ngn=1 ngp=1
+XTN3  SWN3  OUTN SEL3  SEL3_N  VDDA VSS tgate wn=0.3u    wp=0.4u    ngn=1 ngp=1
+XTN2  SWN2  OUTN SEL2  SEL2_N  VDDA VSS tgate wn=0.3u    wp=0.4u    ngn=1 ngp=1
+XTN1  SWN1  OUTN SEL1  SEL1_N  VDDA VSS tgate wn=0.3u    wp=0.4u    ngn=1 ngp=1
+XTN0  SWN0  OUTN SEL0  SEL0_N  VDDA VSS tgate wn=0.3u    wp=0.4u    ngn=1 ngp=1
 
 * An unselected switch node is held at VCM, not VSS. The long-channel NMOS
 * leaks about 25 nA/um at 125 C with VGS = 0, and with the node at VSS every
 * off gate drew that current from OUT, which its 1 Mohm bias cannot hold. At
 * VCM the off gate sees only the swing of OUT, which leaks both ways alike.
-XGP11 SWP11 SEL11_N VCM VSS sg13_lv_nmos w=1.875u  l=0.8u   $ scaled as the gates, only holds DC
-XGP10 SWP10 SEL10_N VCM VSS sg13_lv_nmos w=1.103u  l=0.8u
-XGP9  SWP9  SEL9_N  VCM VSS sg13_lv_nmos w=0.649u  l=0.8u
-XGP8  SWP8  SEL8_N  VCM VSS sg13_lv_nmos w=0.381u  l=0.8u
-XGP7  SWP7  SEL7_N  VCM VSS sg13_lv_nmos w=0.225u  l=0.8u
-XGP6  SWP6  SEL6_N  VCM VSS sg13_lv_nmos w=0.15u   l=0.8u
-XGP5  SWP5  SEL5_N  VCM VSS sg13_lv_nmos w=0.15u   l=0.8u
-XGP4  SWP4  SEL4_N  VCM VSS sg13_lv_nmos w=0.15u   l=0.8u
-XGP3  SWP3  SEL3_N  VCM VSS sg13_lv_nmos w=0.15u   l=0.8u
-XGP2  SWP2  SEL2_N  VCM VSS sg13_lv_nmos w=0.15u   l=0.8u
-XGP1  SWP1  SEL1_N  VCM VSS sg13_lv_nmos w=0.15u   l=0.8u
-XGP0  SWP0  SEL0_N  VCM VSS sg13_lv_nmos w=0.15u   l=0.8u
+* The hold is weak, so that an unselected capacitor floats with the generator
+* above a few tens of kHz and does not load its output stage.
+XGP11 SWP11 SEL11_N VCM VSS sg13_lv_nmos w=0.15u   l=12u    $ about 1 Mohm, holds the DC alone
+XGP10 SWP10 SEL10_N VCM VSS sg13_lv_nmos w=0.15u   l=12u
+XGP9  SWP9  SEL9_N  VCM VSS sg13_lv_nmos w=0.15u   l=12u
+XGP8  SWP8  SEL8_N  VCM VSS sg13_lv_nmos w=0.15u   l=12u
+XGP7  SWP7  SEL7_N  VCM VSS sg13_lv_nmos w=0.15u   l=12u
+XGP6  SWP6  SEL6_N  VCM VSS sg13_lv_nmos w=0.15u   l=12u
+XGP5  SWP5  SEL5_N  VCM VSS sg13_lv_nmos w=0.15u   l=12u
+XGP4  SWP4  SEL4_N  VCM VSS sg13_lv_nmos w=0.15u   l=12u
+XGP3  SWP3  SEL3_N  VCM VSS sg13_lv_nmos w=0.15u   l=12u
+XGP2  SWP2  SEL2_N  VCM VSS sg13_lv_nmos w=0.15u   l=12u
+XGP1  SWP1  SEL1_N  VCM VSS sg13_lv_nmos w=0.15u   l=12u
+XGP0  SWP0  SEL0_N  VCM VSS sg13_lv_nmos w=0.15u   l=12u
 
-XGN11 SWN11 SEL11_N VCM VSS sg13_lv_nmos w=1.875u  l=0.8u
-XGN10 SWN10 SEL10_N VCM VSS sg13_lv_nmos w=1.103u  l=0.8u
-XGN9  SWN9  SEL9_N  VCM VSS sg13_lv_nmos w=0.649u  l=0.8u
-XGN8  SWN8  SEL8_N  VCM VSS sg13_lv_nmos w=0.381u  l=0.8u
-XGN7  SWN7  SEL7_N  VCM VSS sg13_lv_nmos w=0.225u  l=0.8u
-XGN6  SWN6  SEL6_N  VCM VSS sg13_lv_nmos w=0.15u   l=0.8u
-XGN5  SWN5  SEL5_N  VCM VSS sg13_lv_nmos w=0.15u   l=0.8u
-XGN4  SWN4  SEL4_N  VCM VSS sg13_lv_nmos w=0.15u   l=0.8u
-XGN3  SWN3  SEL3_N  VCM VSS sg13_lv_nmos w=0.15u   l=0.8u
-XGN2  SWN2  SEL2_N  VCM VSS sg13_lv_nmos w=0.15u   l=0.8u
-XGN1  SWN1  SEL1_N  VCM VSS sg13_lv_nmos w=0.15u   l=0.8u
-XGN0  SWN0  SEL0_N  VCM VSS sg13_lv_nmos w=0.15u   l=0.8u
+XGN11 SWN11 SEL11_N VCM VSS sg13_lv_nmos w=0.15u   l=12u
+XGN10 SWN10 SEL10_N VCM VSS sg13_lv_nmos w=0.15u   l=12u
+XGN9  SWN9  SEL9_N  VCM VSS sg13_lv_nmos w=0.15u   l=12u
+XGN8  SWN8  SEL8_N  VCM VSS sg13_lv_nmos w=0.15u   l=12u
+XGN7  SWN7  SEL7_N  VCM VSS sg13_lv_nmos w=0.15u   l=12u
+XGN6  SWN6  SEL6_N  VCM VSS sg13_lv_nmos w=0.15u   l=12u
+XGN5  SWN5  SEL5_N  VCM VSS sg13_lv_nmos w=0.15u   l=12u
+XGN4  SWN4  SEL4_N  VCM VSS sg13_lv_nmos w=0.15u   l=12u
+XGN3  SWN3  SEL3_N  VCM VSS sg13_lv_nmos w=0.15u   l=12u
+XGN2  SWN2  SEL2_N  VCM VSS sg13_lv_nmos w=0.15u   l=12u
+XGN1  SWN1  SEL1_N  VCM VSS sg13_lv_nmos w=0.15u   l=12u
+XGN0  SWN0  SEL0_N  VCM VSS sg13_lv_nmos w=0.15u   l=12u
 
 * ------------------------------------------------------------------------------
 * Output bias, 1 Mohm

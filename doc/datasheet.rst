@@ -230,7 +230,49 @@ fast_hot   2.27 µs             396 µA           14.9 nA
 fast_cold  2.32 µs             153 µA           0.69 nA
 =========  ==================  ===============  ================
 
-6 Comparator
+6 Attenuator and calibration path
+=================================
+
+The attenuator sets the sigma of the stimulus that reaches the DAC. Each
+side holds twelve cap_cmim in a ratio of 1.7, from 5.74 pF (ATT11) down to
+17 fF (ATT0), between the generator output and a switch node. A selected
+node is joined to OUT by a transmission gate. An unselected one is held at
+VCM by a weak NMOS, so that an off gate sees only the swing of OUT and leaks
+both ways alike, and the capacitor floats with the generator instead of
+loading it. OUT is biased at VCM through 1 MΩ. While the sampler converts, a
+dummy of the DAC's capacitance is switched onto OUT and is reset to VCM in
+between, so that OUT sees the same load in every phase.
+
+The sampled sigma is derived from the generator's .noise through a charge
+model of OUT. Twice a conversion a load of C0 replaces the one on OUT, the
+reset dummy at the end of sampling and the DAC at its start, and the DAC hands
+back 0.865 of the previous sample. The model follows the codes of the
+calibration path bench calpath within 0.2% (slow_hot, first attenuator and
+generator, schematic). The largest sigma, with every ATT bit set, is listed
+below with the code that the sigma search reaches for 256 LSB and the codes it
+has to spare at the ends of its range with the derived sigma taken 3% off
+either way (sampled_sigma, schematic).
+
+=========  ================  ==========  ==============
+Corner     Largest sigma     ATT code    Codes to spare
+           (LSB)             for 256     (row att_range)
+=========  ================  ==========  ==============
+typical    296.1             3080        883
+slow_hot   306.8             2700        1019
+slow_cold  268.0             3754        89
+fast_hot   298.8             2736        975
+fast_cold  277.8             3400        413
+=========  ================  ==========  ==============
+
+The path from OUT to the sampled code is straight where the histogram counts.
+Driven in 21 DC steps from -1.0 V to +1.0 V differential (caltransfer,
+schematic), the density of codes at the seven top-bit boundaries is off the
+Gaussian by 0.084% at most at slow_hot and 0.60% at fast_hot. Between
+samplings OUT stays at 0.604 V at fast_hot, where the gates leak most, and
+differs between its sides by 0.27 LSB at worst over 40 mismatch samples
+(att_leak, schematic).
+
+7 Comparator
 ============
 
 The comparator is a StrongARM stage with an NMOS input pair at 0.6 V, whose
@@ -240,7 +282,7 @@ V(TOPP), which keeps the bit under trial. The specification holds the
 comparator rows on the extracted core. The core is not drawn yet, so every
 figure of this section comes from the schematic.
 
-6.1 Resolution time
+7.1 Resolution time
 -------------------
 
 The testbench comparator drives the core from the DAC with its top plates set
@@ -267,7 +309,7 @@ comparator). The output that was high falls first, and the other rises about
 
 .. image:: figures/comparator_decision.png
 
-6.2 Input-referred noise
+7.2 Input-referred noise
 ------------------------
 
 ngspice has no periodic noise analysis, so the noise of the comparator is an
@@ -289,7 +331,7 @@ fast_hot   0.22 ns          0.976        0.387 mV rms      0.397 mV rms
 fast_cold  0.32 ns          0.976        0.220 mV rms      0.225 mV rms
 =========  ===============  ===========  ================  =====================
 
-7 Converter
+8 Converter
 ===========
 
 The figures of the whole converter are given in the results table of the

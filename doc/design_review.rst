@@ -207,5 +207,103 @@ where it held.
      - moderate
      - Run both comparator rows, the top, the model and the agreement bench
        on the extracted core once it exists, and fail while it is missing.
-     - None yet. The core is not drawn.
-     - Open, listed in signoff/pending.
+     - The core is drawn (layout/core.py) and carries its layout key, so the
+       comparator, comparator_noise, top, calcodes, att_leak and mismatch
+       benches simulate its extracted netlist, and a missing GDS fails them.
+       signoff/dufcal_core.toml holds row comparator_resolve on it with DRC
+       and LVS.
+     - Fixed for the built benches. The model and the agreement bench are not
+       built yet.
+
+4 Review of the first cut
+=========================
+
+The landed first cut was read device by device, with short simulations of
+single blocks under the kit's corner and mismatch models. Each finding was
+then run on the shortest bench that shows it and fixed at its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - F1
+     - The stage-2 offset of the generator was amplified by the stage's DC
+       gain of about 75, so its outputs sat up to 1.07 V off balance with
+       mismatch at slow_hot and clipped.
+     - serious
+     - An offset servo on each stage integrates the differential output
+       through 25 MΩ into 10 pF and returns it to the stage input through a
+       divider of 1/33. Its loop crosses near 1.3 kHz.
+     - Row gng_swing (40 samples at typical and slow_hot): offset plus 3.5
+       sigma of the total noise inside every OTA output's swing, worst margin
+       0.060 V at slow_hot. Row gng_servo_stability, at least 64 degrees.
+     - Fixed.
+   * - F2
+     - Off attenuator gates leaked from OUT at fast_hot, which pulled its
+       common mode to 0.39 V and put 7.1 LSB rms of offset on OUT with
+       mismatch (att_leak, 40 samples, old attenuator).
+     - serious
+     - Unselected switch nodes held at VCM instead of VSS.
+     - Rows out_level (every corner) and out_offset (40 samples at
+       fast_hot): 0.604 V and 0.27 LSB at worst.
+     - Fixed. At the crossed corner ff, 125 °C, VDDA 1.08 V the offset is
+       0.95 LSB, listed in signoff/pending.
+   * - F3
+     - VDDA gates driven straight from VDDD logic drew current at fast_hot.
+     - moderate
+     - Every VDDD line of the core meets a receiver with a long, narrow
+       PMOS, as in the sampler and the attenuator.
+     - The top bench prints idda_ua at every corner (row idda at typical).
+     - Fixed.
+   * - F4
+     - The class-A output stage of the generator OTA cut off about 1.7% of
+       the time at slow_cold with its attenuator load.
+     - moderate
+     - Output stage of 30 reference units (22.6 µA at slow_cold), a narrower
+       noise bandwidth, and unselected attenuator capacitors held by a weak
+       NMOS so that they no longer load the generator.
+     - Row gng_drive at every corner: standing current over 4 sigma of the
+       load noise current (.noise estimate), 2.25 at worst (fast_cold).
+     - Fixed.
+   * - F5
+     - calpath returned its noise currents to a node that does not exist.
+     - moderate
+     - Returned to the mid-rail xgng.vcm1.
+     - make calpath at slow_hot.
+     - Fixed.
+   * - F6
+     - The range of the attenuator was short at a cold corner, and the
+       shortfall rested on 40 conversions.
+     - moderate
+     - Sampled sigma derived from the generator's .noise through a charge
+       model of OUT, checked against calpath within 0.2%. Every attenuator
+       capacitor and gate 2.5 times larger than in the first cut, with weak
+       holds on unselected nodes.
+     - Row att_range at every corner (sampled_sigma): the search ends at
+       least two codes inside its range with the sigma 3% off either way.
+     - Fixed.
+   * - F7
+     - OUT leaves the VDDA rails at the tails of the stimulus.
+     - moderate
+     - Shown harmless: the DC transfer from OUT to the sampled code keeps
+       the density at the seven boundaries within 1% of the Gaussian.
+     - make caltransfer: 0.084% at slow_hot, 0.60% at fast_hot (schematic).
+     - Fixed, by analysis and run outside CI.
+   * - F8
+     - DAC weights sized at typical drift at the capacitor corners.
+     - minor
+     - Residual carried in the DNL budget: the 64-code step is 0.913 LSB at
+       bcs and 1.071 LSB at wcs, 0.09 LSB of DNL inside a segment.
+     - Row golden_dnl_corners (mismatch bench at every corner, golden
+       calibration on the weights of the corner): 0.297 LSB at worst.
+     - Fixed, in the budget.
+
+The open design issues of the first cut were closed with these findings: the
+release edge of the drivers (design notes 3.5) and the leakage at fast_hot
+(design notes 4.6).

@@ -23,8 +23,8 @@ xan  INN xn OUTN PBIAS ENB VDDH VSS gng_ota
 
 xr2p FBP xp VSS rhigh w=1u l=106u                       $ 157 kohm, light load on the output swing
 xr2n FBN xn VSS rhigh w=1u l=106u
-xr1  xp  r1m VSS rhigh w=1u l=2.64u                      $ 4.08 kohm
-xr1s r1m xn  VSS rsil  w=1u l=30u                       $ 0.21 kohm, 4.30 kohm in all
+xr1  xp  r1m VSS rhigh w=1u l=2.64u                     $ 4.08 kohm
+xr1s r1m xn  VSS rsil  w=1u l=30u                      $ 0.21 kohm, 4.30 kohm in all
 
 * The lead capacitors cancel the pole of R2 with the OTA input capacitance,
 * which otherwise costs the common-mode loop most of its phase margin.
@@ -38,11 +38,11 @@ xc2n FBN xn cap_cmim w=12u l=12u
 
 * Integrates OUTP - OUTN and returns it to the stage input through a divider of
 * 1/33, so that no OTA offset is amplified to a stage output. The outputs are
-* balanced within the offset of the servo amplifier, while VS carries the input
-* offset of the stage times 33.
+* balanced within the offset of the servo amplifier, while VS sits 33 times the
+* input offset of the stage away from mid-rail.
 * Both amplifier inputs see the same network, so that the two sag alike under
-* gmin stepping. With the plus input on a low-impedance common-mode tap the
-* operating point failed to converge at slow_cold.
+* gmin stepping. With the plus input on a 1 Mohm tap of the output common mode,
+* the operating point failed to converge at slow_cold.
 * VSF is the far side of the integrating capacitor, kept apart from the
 * amplifier output VS so that a loop-gain testbench can open the local loop.
 .subckt gng_servo OUTP OUTN VS VSF PBIAS ENB VDDH VSS

@@ -37,16 +37,16 @@ operating-point deck).
 2.9 Stage margins read through a closed servo
 ---------------------------------------------
 
-With the servos closed, the stage loops of gng_loop crossed unity a second
-time near 1.3 kHz, where the servo takes over, and the stage-2 common-mode
-margin read 430 degrees at typical. The first crossing is benign, but around
-an opened stage the servo loop itself turns unstable, so no margin read from
-it means anything. Each servo output now reaches its divider through an
-inductor that is a short at DC and 1 GH while the stage loops and the local
-loops of the servo amplifiers are measured. The two servo loops are measured
-with every other loop closed. The bench also wraps the phase and takes the
-least margin over every unity-gain crossing of a loop, and a loop that never
-crosses stops the run.
+With the servos closed, the differential loops of both stages in gng_loop
+crossed unity a second time near 1.3 kHz, where the servo takes over, and
+read 272 and 298 degrees at typical from a phase of +92 and +118 degrees. The
+crossing is benign, but around an opened stage the servo loop itself turns
+unstable, so no margin read from it means anything. Each servo output now
+reaches its divider through an inductor that is a short at DC and 1 GH while
+the stage loops and the local loops of the servo amplifiers are measured. The
+two servo loops are measured with every other loop closed. The bench also
+wraps the phase and takes the least margin over every unity-gain crossing of
+a loop, and a loop that never crosses stops the run.
 
 2.10 Output stage cut off by its noise current
 ----------------------------------------------
@@ -64,8 +64,9 @@ is 1.68 at slow_cold, and the stage-1 ratios are above 40.
 2.11 Start-up slowed by the larger output stage
 -----------------------------------------------
 
-A first output stage of 48 units of 4 µm / 2 µm loaded PBIAS with four times
-its gate area, and gng_startup rose from 3.1 µs to 6.8 µs at slow_cold. A
+A first output stage of 48 units of 4 µm / 2 µm loaded PBIAS with 2.4 times
+the gate area of the first cut, and gng_startup rose from 3.1 µs to 6.8 µs at
+slow_cold. A
 3 pF capacitor on PBIAS then took it to 13.2 µs, beyond the 10 µs limit. The
 reference unit is now 4 µm / 1 µm, and every PMOS source on PBIAS follows it,
 so that start-up takes 3.15 µs at slow_cold.
@@ -109,13 +110,15 @@ take the spectrum from gng_noise.
 2.14 Common-mode loop through the bias line
 -------------------------------------------
 
-With 48 units of 4 µm / 2 µm, the stage-2 common-mode loop gain of gng_loop
-turned through a full 360 degrees between 100 kHz and 300 kHz, at about 55 dB
-of loop gain. The gate-drain capacitance of the large output PMOS couples the
-common mode of the outputs into the shared PBIAS node. A 10 pF capacitor on
-PBIAS removed it but broke the start-up limit (note 2.11). With the final
-output stage, the phase dips to -138 degrees at 55 dB and recovers, with no
-crossing, and the margin at the 29 MHz crossover is 72 degrees at typical.
+With the output stage of 48 units, the stage-2 common-mode loop gain of
+gng_loop turned through a full 360 degrees between 100 kHz and 300 kHz, at
+about 55 dB of loop gain, and the margin read 430 degrees at typical. The
+gate-drain capacitance of the large output PMOS couples the common mode of the
+outputs into the shared PBIAS node. A 10 pF capacitor on PBIAS removed it, but
+the reference current had not settled 24 µs after the supply ramp
+(note 2.11). With the final output stage the phase dips to -138 degrees at
+55 dB and recovers without a crossing, and the margin at the 29 MHz crossover
+is 72 degrees at typical.
 
 2.15 Settling after enable
 --------------------------

@@ -1,7 +1,7 @@
 gng_loop: loop gain of both noise-generator stages and their offset servos
 
 * ------------------------------------------------------------------------------
-* gng_loop.sp  Phase margin of the noise-generator stages
+* gng_loop.sp  Phase margin of the generator stages and servos
 * ------------------------------------------------------------------------------
 
 .include ../circuits/gng.spice

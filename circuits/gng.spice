@@ -48,7 +48,7 @@ xc2n FBN xn cap_cmim w=12u l=12u
 .subckt gng_servo OUTP OUTN VS VSF PBIAS ENB VDDH VSS
 
 * integrator
-xrip  OUTP sum  VSS rhigh w=0.5u l=7700u                    $ 25 Mohm, with 10 pF unity loop gain near 1.3 kHz
+xrip  OUTP sum  VSS rhigh w=0.5u l=7700u                    $ 25 Mohm, with 10 pF unity loop gain at 1.3 kHz typical
 xci1  sum  VSF  cap_cmim w=57.5u l=57.5u                    $ 5 pF, two make 10 pF
 xci2  sum  VSF  cap_cmim w=57.5u l=57.5u
 

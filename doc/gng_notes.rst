@@ -17,9 +17,9 @@ resistors in stage 1 and of the coupling resistors in stage 2. The servo
 output then carries 33 times the input offset, and the outputs are balanced
 within the offset of the servo amplifier. Over 40 samples at slow_hot,
 o2p - o2n now lies between -7.6 mV and +9.5 mV (gng_swing). The servo loops
-cross unity near 1.3 kHz with at least 64 degrees of margin (gng_loop), and
-the in-band noise counts their corners, since the .noise run of gng_noise
-holds them.
+cross unity between 0.77 kHz (slow_cold) and 2.3 kHz (fast_hot) with at least
+64 degrees of margin (gng_loop). They reach into the band, and the .noise run
+of gng_noise counts them with the rest of the circuit.
 
 2.8 Operating point lost with the servo on a common-mode tap
 -------------------------------------------------------------

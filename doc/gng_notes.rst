@@ -16,7 +16,8 @@ result to the stage input through a divider of 1/33, at the foot of the noise
 resistors in stage 1 and of the coupling resistors in stage 2. The servo
 output then carries 33 times the input offset, and the outputs are balanced
 within the offset of the servo amplifier. Over 40 samples at slow_hot,
-o2p - o2n now lies between -7.6 mV and +9.5 mV (gng_swing). The servo loops
+o2p - o2n now lies between -7.6 mV and +9.5 mV and o1p - o1n between
+-9.9 mV and +11.4 mV (gng_swing). The servo loops
 cross unity between 0.77 kHz (slow_cold) and 2.3 kHz (fast_hot) with at least
 64 degrees of margin (gng_loop). They reach into the band, and the .noise run
 of gng_noise counts them with the rest of the circuit.

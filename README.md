@@ -22,10 +22,10 @@ core.
 | Block | File | Contents |
 |---|---|---|
 | gng | circuits/gng.spice | rhigh noise sources, two AC-coupled stages of gain 72 on sg13_hv Miller OTAs, self-biased reference with start-up, VDDD-to-VDDH level shifter |
-| attenuator | circuits/attenuator.spice | 12 cap_cmim per side in ratio 1.7, transmission gates to OUT, 1 MOhm bias to VCM, switched dummy load |
+| attenuator | circuits/attenuator.spice | 12 cap_cmim per side in ratio 1.7 (2.87 pF down to 8.4 fF), transmission gates to OUT, unselected nodes held at VCM, 1 MOhm bias to VCM, switched dummy load |
 | sampler | circuits/sampler.spice | clock-boosted NMOS input switches, calibration transmission gates, top-plate switches |
 | cdac | circuits/cdac.spice | one cap_cmim per weight, 1056 units of 2.150 fF per side |
-| core | circuits/core.spice | StrongARM comparator, SR latch, 24 tri-state bottom-plate drivers with predrive |
+| core | circuits/core.spice, layout/core.py | StrongARM comparator, SR latch, receivers of the VDDD lines, 24 tri-state bottom-plate drivers with predrive; drawn and extracted |
 | logic | rtl/dufcal_logic.sv | SAR sequence, raw code in half LSBs, correction table, calibration engine |
 | top | circuits/dufcal.spice | the blocks, kit buffers on VDDD for every control line, and the logic |
 
@@ -33,45 +33,49 @@ core.
 
 The table gives every row of the specification with its worst figure over
 the five corners (typical, slow_hot, slow_cold, fast_hot, fast_cold), or the
-corner that the row names. Every transistor figure comes from the schematic
-with estimated wire loads, in the run of `bash .ci/run` on a clean clone of
-commit 540db0a on 2026-12-20, which took 38 minutes on 8 cores and ended
-SIGNOFF OPEN.
+corner that the row names. The comparator core is drawn, and every bench
+that holds it simulates its extracted netlist. The other blocks are
+schematics with estimated wire loads. The figures come from `signoff sim`
+runs of each bench at each corner and `signoff run signoff/dufcal_core.toml`
+on 2026-12-20, during the design of the blocks that they name. The
+calibration-path figures are in the datasheet, section 6.
 
 | Row | Limit | Figure | Worst corner | Source | State |
 |---|---|---|---|---|---|
-| function_typical, code error | at most 2 LSB | 0 LSB | typical | top, schematic | met |
-| function, code error | at most 2 LSB | 1 LSB | slow_hot | top, schematic | met |
-| idda, VDDA in conversion, generator off | at most 45 uA at typical | 4.67 uA | typical | top, schematic | met |
-| iref, reference current (stretch) | reported | 3.31 to 3.95 uA | slow_cold | top, schematic | reported |
-| iddh_off, VDDH with the generator off (stretch) | reported | 0.00008 to 0.015 uA | fast_hot | top, schematic | reported |
-| comparator_resolve, 0.8 mV | at most 12 ns | 3.59 ns | slow_hot | comparator, schematic | met on the schematic, extracted core not drawn |
-| comparator_noise | at most 0.6 mV | 0.397 mV | fast_hot | comparator_noise, .noise estimate, schematic | met on the schematic, extracted core not drawn |
-| gng_noise, 1 kHz to 500 kHz | 0.5 to 0.8 V rms | 0.543 to 0.766 V | fast_cold, slow_hot | gng_noise, .noise, schematic | met |
-| gng_stability_1 | at least 45 deg | 63.8 deg | fast_cold | gng_loop, common-mode loop, schematic | met |
-| gng_stability_2 | at least 45 deg | 66.2 deg | slow_cold | gng_loop, common-mode loop, schematic | met |
-| gng_startup | at most 10 us | 3.14 us | slow_cold | gng_startup, schematic | met |
+| function_typical, code error | at most 2 LSB | 0 LSB | typical | top, extracted core | met |
+| function, code error | at most 2 LSB | 1 LSB | slow_hot | top, schematic core (trapezoidal runs) | met |
+| idda, VDDA in conversion, generator off | at most 45 uA at typical | 8.47 uA | typical | top, extracted core | met |
+| comparator_resolve, 0.8 mV | at most 12 ns | 5.11 ns | slow_hot | comparator, extracted core | met |
+| comparator_noise | at most 0.6 mV | 0.340 mV | fast_hot | comparator_noise, .noise estimate, extracted core | met |
+| gng_noise, 1 kHz to 500 kHz | 0.5 to 0.8 V rms | 0.523 to 0.648 V | fast_cold, slow_hot | gng_noise, .noise, schematic | met |
+| gng_stability_1 | at least 45 deg | 76.5 deg | fast_cold | gng_loop, schematic | met |
+| gng_stability_2 | at least 45 deg | 68.8 deg | slow_cold | gng_loop, schematic | met |
+| gng_startup | at most 10 us | 3.15 us | slow_cold | gng_startup, schematic | met |
 | logic_reset | 0 unknown outputs | 0 | RTL | logic, Icarus | met |
+| missing_codes (40 samples, slow_hot) | 0 | golden calibration: 0 | slow_hot | mismatch bench, golden model on schematic decks | model not built, pending |
 | sndr, dnl, inl, offsets (model) | 54 dB, 0.9 LSB | none | | model not built | pending |
-| missing_codes (40 seeds, slow_hot) | 0 | none | | mismatch bench not built | pending |
 | agreement | at most 0.5 LSB | none | | agreement bench not built | pending |
 | logic_bench | 0 failures | none | | logic bench not built | pending |
 | setup_slack, hold_slack, route_violations, logic_power | 0 ns, 0 | none | | flow not built | pending |
 
-The project adds three rows of its own from the review of the plan, all met
-in the same run at every corner: SAMPLE falls at least 31.25 ns before
-DRV_EN rises and rises at least 31.26 ns after DRV_EN falls (limit 15 ns
-each), and no VALID follows CAL_START. The zero-mode conversions after CAL_START ran at every
-corner.
+The project adds rows of its own from the design reviews, all met in the
+same runs: the order of SAMPLE and DRV_EN (at least 31.2 ns against 15 ns
+each way), no VALID after CAL_START, OUT held at VCM (0.600 V to 0.607 V)
+with at most 0.28 LSB of offset over 40 samples at fast_hot, the reach of the
+attenuator (at least 89 codes to spare), the generator's swing with
+mismatch (0.064 V of margin at slow_hot), its output drive (2.25 times 4
+sigma), servo margin (64.0 degrees) and settling (2.05 ms), and the golden
+calibration on the mismatch samples (no missing code, DNL 0.50 LSB).
 
 ## 3 Use
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command, already installed and tested), ngspice 45 with d_cosim and the
-Icarus Verilog library, Icarus Verilog, GNU make, Python 3 and the IHP
-SG13G2 PDK under `PDK_ROOT`. Only a run of `signoff` whose last line reads
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands
-in signoff/pending, which lists what is not met or not built yet.
+Icarus Verilog library, Icarus Verilog, Magic, Netgen, KLayout with its
+Python module, GNU make, Python 3 and the IHP SG13G2 PDK under `PDK_ROOT`.
+Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failed item stands in signoff/pending, which
+lists what is not met or not built yet.
 
 The whole converter converting at typical, the main job:
 
@@ -79,7 +83,8 @@ The whole converter converting at typical, the main job:
 python3 -m pip install numpy scipy pytest && make top
 ```
 
-Every test, with the sign-off run and the pending list, as CI runs it:
+Every test, with the sign-off runs of both configurations and the pending
+list, as CI runs it:
 
 ```
 python3 -m pip install numpy scipy pytest && make test
@@ -87,32 +92,41 @@ python3 -m pip install numpy scipy pytest && make test
 
 | Target | Action |
 |---|---|
-| `make rtl` | compiles the logic for the d_cosim model of the top netlist |
+| `make rtl` | compiles the logic for the d_cosim models of the benches |
+| `make gds` | draws the core into build/gds/core.gds |
 | `make top` | whole circuit at typical |
 | `make bench BENCH=name CORNER=corner` | one bench at one corner |
-| `make calpath` | calibration sampling path at slow_hot |
-| `make pytest` | tests of the project's own measurement scripts and DAC rules |
-| `make signoff` | `signoff run signoff/dufcal.toml`, every row at every corner |
+| `make pytest` | tests of the project's own scripts and DAC rules |
+| `make signoff` | `signoff run` on signoff/dufcal.toml and signoff/dufcal_core.toml |
 | `make test` | all of the above, then prints signoff/pending |
+| `make calpath` | calibration path at slow_hot with the check of the sampled transfer, outside CI |
+| `make caltransfer` | DC transfer of the calibration sampling path at slow_hot and fast_hot, outside CI |
+| `make crossed` | each block's shortest bench at the crossed corners, outside CI |
+| `make calibration-spread` | spread of D(i) of the golden calibration over 100 seeds, outside CI |
+| `make layout-figure` | PNG of the core layout for the datasheet |
 
 ## 4 State of the design
 
-Every analog block is built on transistors, and the whole circuit converts
-with its logic at every corner. The logic runs the conversion sequence, the
-raw code in half LSBs, the output table and the offset step of calibration.
-The sigma search, the histogram and the correction are not built yet, so a
-calibration ends with CAL_FAIL high and the table holds the offset
-correction alone. The model, the mismatch and agreement benches, the
-self-checking logic bench, the OpenROAD flow and the drawn core are not
-built yet. Each of them stands in signoff/pending, which CI prints, with the
-rows that they bear.
+Every analog block is built on transistors, the comparator core is drawn
+and extracted, and the whole circuit converts with its logic at every
+corner. The logic runs the conversion sequence, the raw code in half LSBs,
+the output table and the offset step of calibration. The golden calibration
+(scripts/calibration.py) runs the whole algorithm in numpy on the DAC
+weights and comparator offset of every mismatch sample. The sigma search,
+the histogram and the correction of the logic, the real-number model, the
+agreement and logic benches and the OpenROAD flow are not built yet, so a
+calibration of the macro ends with CAL_FAIL high and the table holds the
+offset correction alone. Each of them stands in signoff/pending, which CI
+prints, with the rows that they bear and the misses found on the way.
 
 ## 5 Documents
 
 The datasheet (doc/datasheet.rst) gives the pins, conditions, timing and the
-block curves. The review of the plan, with the test or run that covers each
-finding, is in doc/design_review.rst, and the failures met during design
-with their fixes are in doc/design_notes.rst. Documents are cited by title
+block curves. The reviews of the plan and of the first cut, with the test or
+run that covers each finding, are in doc/design_review.rst, and the failures
+met during design with their fixes are in doc/design_notes.rst. The golden
+calibration and the mismatch bench are described in doc/calibration_notes.rst
+and the layout of the core in doc/layout_notes.rst. Documents are cited by title
 and section. The reference for the technique is the presentation "A 13-bit
 80 MS/s self-calibrated pipeline ADC with digitally-assisted histogram-based
 calibration using on-chip thermal noise" (sections "Histogram-based

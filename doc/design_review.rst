@@ -187,10 +187,14 @@ where it held.
        real impedance, and hold calibration-mode codes at several ATT values
        to the attenuator's gains.
      - Bench calcodes: the macro and its logic convert a 250 kHz signal fed
-       through 1 MΩ into the generator, at ATT11, ATT10 and ATT9 alone, against
-       the charge model of the sampled transfer. Row cal_path_gain at
-       typical.
-     - Fixed.
+       through 1 MΩ into the generator at ATT11, ATT10 and ATT9 alone. Row
+       cal_path_gain holds OUT to each attenuator gain and row cal_path_codes
+       every code to OUT at its sampling, at typical. With the first-cut
+       generator both were met (3.8%, 1.37 LSB), and a scratch copy of the
+       top netlist with ATT wired in reverse failed at 99.4%.
+     - Built. The offset servos of the present generator settle over
+       milliseconds, longer than the run, so both rows stand in
+       signoff/pending.
    * - C4
      - The phase-margin rows could pass on the differential loop of a stage
        while its common-mode loop, of feedback factor 1, crosses near 25 MHz

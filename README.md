@@ -43,8 +43,8 @@ calibration-path figures are in the datasheet, section 6.
 | Row | Limit | Figure | Worst corner | Source | State |
 |---|---|---|---|---|---|
 | function_typical, code error | at most 2 LSB | 0 LSB | typical | top, extracted core | met |
-| function, code error | at most 2 LSB | 1 LSB | slow_hot | top, schematic core (trapezoidal runs) | met |
-| idda, VDDA in conversion, generator off | at most 45 uA at typical | 8.47 uA | typical | top, extracted core | met |
+| function, code error | at most 2 LSB | 1 LSB | fast_hot, slow_hot | top, extracted core at typical, slow_cold and fast_hot, schematic core at slow_hot and fast_cold | met |
+| idda, VDDA in conversion, generator off | at most 45 uA at typical | 8.46 uA | typical | top, extracted core | met |
 | comparator_resolve, 0.8 mV | at most 12 ns | 5.11 ns | slow_hot | comparator, extracted core | met |
 | comparator_noise | at most 0.6 mV | 0.340 mV | fast_hot | comparator_noise, .noise estimate, extracted core | met |
 | gng_noise, 1 kHz to 500 kHz | 0.5 to 0.8 V rms | 0.523 to 0.648 V | fast_cold, slow_hot | gng_noise, .noise, schematic | met |

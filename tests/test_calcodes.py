@@ -40,7 +40,8 @@ def write_run(path, gain=1.0, swap_settings=False, drop=None, garble=False, offs
     """A run whose OUT follows the attenuator, times gain, and whose codes are OUT at each sampling."""
     conversions = 1 + len(calcodes.SETTINGS) * calcodes.CONVERSIONS_PER_SETTING
     time, sample, cal_sel, strobe = timing(conversions + 1)
-    vgng = 0.8 * np.sin(2 * math.pi * 250e3 * time + 0.3)
+    # small enough that OUT stays inside the scale at ATT11
+    vgng = 0.5 * np.sin(2 * math.pi * 250e3 * time + 0.3)
     settings = calcodes.SETTINGS[::-1] if swap_settings else calcodes.SETTINGS
     strobe_ends = np.array([k * PERIOD + 0.96e-6 for k in range(conversions)])
     out = out_wave(time, vgng, settings, strobe_ends, gain)

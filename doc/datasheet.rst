@@ -178,7 +178,7 @@ fast_cold  0.523 V rms
 Every OTA output, at its operating point with mismatch plus 3.5 sigma of its
 total noise, stays inside its swing with at least 0.064 V to spare over 40
 samples at slow_hot (gng_swing, schematic). The output stage carries at
-least 2.25 times 4 sigma of the noise current of its load at every corner
+least 2.12 times 4 sigma of the noise current of its load at every corner
 (gng_drive, an estimate from .noise, schematic). The in-band density falls
 by about 6 dB from 100 kHz to 500 kHz.
 

@@ -411,7 +411,11 @@ R5). With a hand-back gain of 0.865, the top-plate gain of 0.968 times the
 share of the 2.27 pF DAC in the 2.54 pF that the dummy matches, the model
 follows the 20 codes of that run with a gain error of -0.13% and a residual
 of 14.3 LSB rms on a sigma of 216 LSB (calpath at slow_hot with the
-attenuator before note 4.9, schematic).
+attenuator before note 4.9, schematic). calpath still selects ATT11 and ATT8,
+which with the attenuator of note 4.9 overdrive the converter (codes of 848
+LSB rms, OUT from -0.02 V to 1.37 V, make calpath at slow_hot), so its check
+of the transfer was not repeated on the final attenuator and its setting
+must follow the search code of about 2700.
 
 4.9 Attenuator range short against the generator
 -------------------------------------------------
@@ -431,7 +435,7 @@ that its output stage drive fell to 0.80 of 4 sigma of its noise current at
 slow_cold (gng_drive, a scratch copy of the attenuator). An unselected node
 only needs its DC held, so its hold is now a weak NMOS of about 1 MΩ, and an
 unselected capacitor floats with the generator above a few tens of kHz. The
-drive ratio is then 2.25 at worst (fast_cold), the largest sigma is 268.0 LSB
+drive ratio is then 2.12 at worst (fast_cold), the largest sigma is 268.0 LSB
 at slow_cold and 306.8 LSB at slow_hot, and the search ends at least 89 codes
 inside its range with the derived sigma 3% off either way (row att_range,
 sampled_sigma, schematic).
@@ -448,6 +452,16 @@ straight where it matters. The density of codes at the seven top-bit
 boundaries is off the Gaussian by 0.084% at most at slow_hot and 0.60% at
 fast_hot, at the boundary of -400 LSB, against 1% (make caltransfer,
 schematic). The transfer bends only beyond -0.8 V, outside the scale.
+
+4.11 Hold devices beyond the model's length
+-------------------------------------------
+
+The weak holds of note 4.9 were first drawn 12 µm long. In CI the 6 ms
+settling run of the generator (gng_settle), which carries the attenuator as
+its load, stopped with a time step too small at typical, with the trouble at
+VCM, and a tolerance of 1e-3 or the trapezoidal rule moved the stop to the
+fast corners. At 10 µm, the longest channel of the kit's LV NMOS, the run
+passes at all five corners with the settings of every other bench.
 
 5 Crossed corners
 =================

@@ -273,7 +273,7 @@ then run on the shortest bench that shows it and fixed at its cause.
        noise bandwidth, and unselected attenuator capacitors held by a weak
        NMOS so that they no longer load the generator.
      - Row gng_drive at every corner: standing current over 4 sigma of the
-       load noise current (.noise estimate), 2.25 at worst (fast_cold).
+       load noise current (.noise estimate), 2.12 at worst (fast_cold).
      - Fixed.
    * - F5
      - calpath returned its noise currents to a node that does not exist.

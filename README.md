@@ -63,7 +63,7 @@ same runs: the order of SAMPLE and DRV_EN (at least 31.2 ns against 15 ns
 each way), no VALID after CAL_START, OUT held at VCM (0.600 V to 0.607 V)
 with at most 0.28 LSB of offset over 40 samples at fast_hot, the reach of the
 attenuator (at least 89 codes to spare), the generator's swing with
-mismatch (0.064 V of margin at slow_hot), its output drive (2.25 times 4
+mismatch (0.064 V of margin at slow_hot), its output drive (2.12 times 4
 sigma), servo margin (64.0 degrees) and settling (2.05 ms), and the golden
 calibration on the mismatch samples (no missing code, DNL 0.50 LSB).
 

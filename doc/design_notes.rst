@@ -453,15 +453,16 @@ boundaries is off the Gaussian by 0.084% at most at slow_hot and 0.60% at
 fast_hot, at the boundary of -400 LSB, against 1% (make caltransfer,
 schematic). The transfer bends only beyond -0.8 V, outside the scale.
 
-4.11 Hold devices beyond the model's length
--------------------------------------------
+4.11 Settling run stopped with 12 µm holds
+-----------------------------------------
 
 The weak holds of note 4.9 were first drawn 12 µm long. In CI the 6 ms
 settling run of the generator (gng_settle), which carries the attenuator as
 its load, stopped with a time step too small at typical, with the trouble at
 VCM, and a tolerance of 1e-3 or the trapezoidal rule moved the stop to the
-fast corners. At 10 µm, the longest channel of the kit's LV NMOS, the run
-passes at all five corners with the settings of every other bench.
+fast corners. The cause was not isolated. With holds 10 µm long the run
+passes at all five corners with the settings of every other bench
+(gng_settle, schematic), and the drive ratio of note 4.9 is 2.12 at worst.
 
 5 Crossed corners
 =================

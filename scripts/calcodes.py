@@ -38,6 +38,8 @@ from pathlib import Path
 
 import numpy as np
 
+from scripts.waveforms import WaveformError, crossings, read_waveforms
+
 LSB = 1.6 / 1024
 RAW_MID = 1056
 BITS = [f"v(r{bit})" for bit in range(11, -1, -1)]
@@ -55,10 +57,6 @@ HANDBACK = 0.968 * 2.27 / 2.54
 # Cal-mode settings of the run, in conversion order after the VIN conversion
 SETTINGS = [0x800, 0x400, 0x200]
 CONVERSIONS_PER_SETTING = 3
-
-
-class WaveformError(Exception):
-    pass
 
 
 def mim_farad(width_um, length_um, area_scale=1.0):
@@ -86,38 +84,6 @@ def dummy_farad(area_scale=1.0):
 
 def selected_farad(att, area_scale=1.0):
     return sum(mim_farad(*size, area_scale) for bit, size in zip(range(11, -1, -1), CAPACITORS) if att >> bit & 1)
-
-
-def read_waveforms(path):
-    lines = Path(path).read_text().split("\n")
-    header = [name.lower() for name in lines[0].split()]
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise WaveformError(f"{path}: no column {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise WaveformError(f"{path}:{number}: not a row of numbers: {line[:60]!r}")
-        if len(values) != len(header):
-            raise WaveformError(f"{path}:{number}: {len(values)} values under {len(header)} names")
-        rows.append(values)
-    if len(rows) < 2:
-        raise WaveformError(f"{path}: no waveform")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise WaveformError(f"{path}: a value is not finite")
-    return {name: data[:, header.index(name)] for name in COLUMNS}
-
-
-def crossings(time, wave, level, rising):
-    above = wave > level
-    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
-    share = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + share * (time[index + 1] - time[index])
 
 
 def raw_codes(waves):
@@ -238,7 +204,7 @@ def main():
     arguments = parser.parse_args()
     directory = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        codes, sampled, offset, errors, code_errors = analyse(read_waveforms(Path(directory) / arguments.waveforms))
+        codes, sampled, offset, errors, code_errors = analyse(read_waveforms(Path(directory) / arguments.waveforms, COLUMNS))
     except (OSError, WaveformError) as error:
         print(f"calcodes: {error}", file=sys.stderr)
         return 1

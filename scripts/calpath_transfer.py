@@ -16,37 +16,13 @@ from pathlib import Path
 
 import numpy as np
 
-from scripts.calcodes import LSB, WaveformError, predicted_samples
+from scripts.calcodes import LSB, predicted_samples
+from scripts.waveforms import WaveformError, read_waveforms
 
 COLUMNS = ["time", "v(gngp)", "v(gngn)", "v(sample)", "v(cal_sel)", "v(vddd)"]
 ATT = 0x900                 # ATT11 and ATT8, as the bench sets them
 TEST_DELAY = 115e-9         # the code of conversion k is read at k us + 115 ns
 CODE_LINE = re.compile(r"^conversion\s+(\d+)\s+code\s+(\S+)", re.MULTILINE)
-
-
-def read_waveforms(path):
-    lines = Path(path).read_text().split("\n")
-    header = [name.lower() for name in lines[0].split()]
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise WaveformError(f"{path}: no column {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise WaveformError(f"{path}:{number}: not a row of numbers: {line[:60]!r}")
-        if len(values) != len(header):
-            raise WaveformError(f"{path}:{number}: {len(values)} values under {len(header)} names")
-        rows.append(values)
-    if len(rows) < 2:
-        raise WaveformError(f"{path}: no waveform")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise WaveformError(f"{path}: a value is not finite")
-    return {name: data[:, header.index(name)] for name in COLUMNS}
 
 
 def read_codes(log_text):
@@ -87,7 +63,7 @@ def main(argv=None):
     parser.add_argument("log", nargs="?", default=directory / "run.log")
     args = parser.parse_args(argv)
     try:
-        error, residual, sigma = compare(read_waveforms(args.waveforms), read_codes(Path(args.log).read_text()))
+        error, residual, sigma = compare(read_waveforms(args.waveforms, COLUMNS), read_codes(Path(args.log).read_text()))
     except (OSError, WaveformError) as problem:
         print(f"calpath_transfer: {problem}", file=sys.stderr)
         return 1

@@ -9,6 +9,8 @@ into their run folders. Run each of them first at typical, slow_hot and
 fast_cold, for example:
 
     signoff sim signoff/dufcal.toml gng_noise --corner typical,slow_hot,fast_cold -j 1
+
+then, from the project's root, python3 -m scripts.plot_datasheet.
 """
 
 import argparse
@@ -16,6 +18,8 @@ import sys
 from pathlib import Path
 
 import numpy as np
+
+from scripts.waveforms import WaveformError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 NOISE_CORNERS = ["typical", "slow_hot", "fast_cold"]
@@ -57,29 +61,14 @@ def read_columns(path, names):
     path = Path(path)
     if not path.is_file():
         raise DataError(f"{path}: missing, run the bench with signoff sim first")
-    lines = [line for line in path.read_text().split("\n") if line.strip()]
-    if not lines:
-        raise DataError(f"{path}: empty")
-    header = lines[0].split()
+    try:
+        header, data = read_table(path)
+    except WaveformError as error:
+        raise DataError(str(error))
+    names = [name.lower() for name in names]
     absent = [name for name in names if name not in header]
     if absent:
         raise DataError(f"{path}: no column {', '.join(absent)} in the header {' '.join(header)!r}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise DataError(f"{path}:{number}: not a row of numbers: {line[:60]!r}")
-        if len(values) != len(header):
-            raise DataError(f"{path}:{number}: {len(values)} values under {len(header)} names")
-        rows.append(values)
-    if len(rows) < 2:
-        raise DataError(f"{path}: fewer than two rows")
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise DataError(f"{path}: a value is not finite")
     if not np.all(np.diff(data[:, 0]) > 0):
         raise DataError(f"{path}: the {header[0]} column does not rise")
     return {name: data[:, header.index(name)] for name in [header[0], *names]}

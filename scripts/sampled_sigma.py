@@ -29,6 +29,7 @@ from pathlib import Path
 import numpy as np
 
 from scripts.calcodes import BIAS_OHM, CP_FARAD, HANDBACK, LSB, dummy_farad, selected_farad
+from scripts.waveforms import WaveformError, read_table
 
 PERIOD = 1e-6
 WINDOW = 124e-9          # SAMPLE high for 125 ns, the gates open about 1 ns after it rises
@@ -36,31 +37,20 @@ TARGET_LSB = 256
 KNOWN_WITHIN = 0.03
 
 
-class SpectrumError(Exception):
+class SpectrumError(WaveformError):
     pass
 
 
 def read_spectrum(path):
-    lines = Path(path).read_text().split("\n")
-    header = [name.lower() for name in lines[0].split()]
+    """Frequencies and output noise density of a .noise run, written by wrdata."""
+    try:
+        header, data = read_table(path, min_rows=10)
+    except WaveformError as error:
+        raise SpectrumError(str(error))
     if len(header) != 2 or "onoise_spectrum" not in header[1]:
-        raise SpectrumError(f"{path}: not a noise spectrum: {lines[0][:60]!r}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise SpectrumError(f"{path}:{number}: not a row of numbers: {line[:60]!r}")
-        if len(values) != 2:
-            raise SpectrumError(f"{path}:{number}: {len(values)} values, not 2")
-        rows.append(values)
-    if len(rows) < 10:
-        raise SpectrumError(f"{path}: too few points")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)) or np.any(data[:, 0] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
-        raise SpectrumError(f"{path}: frequencies not positive and rising, or a value not finite")
+        raise SpectrumError(f"{path}: not a noise spectrum: {' '.join(header)[:60]!r}")
+    if np.any(data[:, 0] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
+        raise SpectrumError(f"{path}: frequencies not positive and rising")
     return data[:, 0], data[:, 1]
 
 

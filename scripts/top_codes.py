@@ -17,47 +17,12 @@ from pathlib import Path
 
 import numpy as np
 
+from scripts.waveforms import WaveformError, crossings, read_waveforms
+
 LSB = 1.6 / 1024
 CODE_BITS = [f"v(code{bit})" for bit in range(9, -1, -1)]
 COLUMNS = ["time", "v(vddd)", "v(vinp)", "v(vinn)", "v(cal_start)", "v(xdut.xanalog.sample)",
            "v(xdut.xanalog.zero)", "v(xdut.xanalog.drv_en)", "v(valid)", *CODE_BITS]
-
-
-class WaveformError(Exception):
-    pass
-
-
-def read_waveforms(path):
-    lines = Path(path).read_text().split("\n")
-    header = [name.lower() for name in lines[0].split()]
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise WaveformError(f"{path}: no column {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise WaveformError(f"{path}:{number}: not a row of numbers: {line[:60]!r}")
-        if len(values) != len(header):
-            raise WaveformError(f"{path}:{number}: {len(values)} values under {len(header)} names")
-        rows.append(values)
-    if len(rows) < 2:
-        raise WaveformError(f"{path}: no waveform")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise WaveformError(f"{path}: a value is not finite")
-    return {name: data[:, header.index(name)] for name in COLUMNS}
-
-
-def crossings(time, wave, level, rising):
-    """Times where wave crosses level in one direction, interpolated."""
-    above = wave > level
-    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
-    share = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + share * (time[index + 1] - time[index])
 
 
 def value_at(time, wave, when):
@@ -125,7 +90,7 @@ def main(argv=None):
     parser.add_argument("--expect", type=int, default=6, help="conversions of VIN that the run must hold")
     args = parser.parse_args(argv)
     try:
-        waves = read_waveforms(args.waveforms)
+        waves = read_waveforms(args.waveforms, COLUMNS)
         found = conversions(waves)
         if len(found) != args.expect:
             raise WaveformError(f"{len(found)} conversions of VIN, not {args.expect}")

@@ -103,7 +103,7 @@ def test_larger_capacitor_gives_larger_sample():
 
 
 def test_matching_run_has_no_error(tmp_path):
-    codes, sampled, offset, errors, code_errors = calcodes.analyse(calcodes.read_waveforms(write_run(tmp_path / "run.dat")))
+    codes, sampled, offset, errors, code_errors = calcodes.analyse(calcodes.read_waveforms(write_run(tmp_path / "run.dat"), calcodes.COLUMNS))
     assert offset == pytest.approx(3.0, abs=0.01)
     assert max(abs(error) for error in errors) < 1.0
     # codes are whole half LSBs
@@ -111,34 +111,34 @@ def test_matching_run_has_no_error(tmp_path):
 
 
 def test_gain_of_two_is_a_hundred_percent(tmp_path):
-    errors = calcodes.analyse(calcodes.read_waveforms(write_run(tmp_path / "run.dat", gain=2.0)))[3]
+    errors = calcodes.analyse(calcodes.read_waveforms(write_run(tmp_path / "run.dat", gain=2.0), calcodes.COLUMNS))[3]
     assert all(error == pytest.approx(100, abs=2) for error in errors)
 
 
 def test_half_gain_is_minus_fifty_percent(tmp_path):
-    errors = calcodes.analyse(calcodes.read_waveforms(write_run(tmp_path / "run.dat", gain=0.5)))[3]
+    errors = calcodes.analyse(calcodes.read_waveforms(write_run(tmp_path / "run.dat", gain=0.5), calcodes.COLUMNS))[3]
     assert all(error == pytest.approx(-50, abs=1) for error in errors)
 
 
 def test_settings_in_reverse_order_fail(tmp_path):
-    errors = calcodes.analyse(calcodes.read_waveforms(write_run(tmp_path / "run.dat", swap_settings=True)))[3]
+    errors = calcodes.analyse(calcodes.read_waveforms(write_run(tmp_path / "run.dat", swap_settings=True), calcodes.COLUMNS))[3]
     assert max(abs(error) for error in errors) > 25
 
 
 def test_codes_off_by_three_lsb_show(tmp_path):
-    code_errors = calcodes.analyse(calcodes.read_waveforms(write_run(tmp_path / "run.dat", code_shift=3.0)))[4]
+    code_errors = calcodes.analyse(calcodes.read_waveforms(write_run(tmp_path / "run.dat", code_shift=3.0), calcodes.COLUMNS))[4]
     assert max(code_errors) == pytest.approx(3.0, abs=0.3)
     assert min(code_errors) > 2.5
 
 
 def test_missing_column_fails(tmp_path):
     with pytest.raises(calcodes.WaveformError):
-        calcodes.read_waveforms(write_run(tmp_path / "run.dat", drop="v(strobe)"))
+        calcodes.read_waveforms(write_run(tmp_path / "run.dat", drop="v(strobe)"), calcodes.COLUMNS)
 
 
 def test_garbled_line_fails(tmp_path):
     with pytest.raises(calcodes.WaveformError):
-        calcodes.read_waveforms(write_run(tmp_path / "run.dat", garble=True))
+        calcodes.read_waveforms(write_run(tmp_path / "run.dat", garble=True), calcodes.COLUMNS)
 
 
 def test_short_run_fails(tmp_path):
@@ -146,7 +146,7 @@ def test_short_run_fails(tmp_path):
     lines = path.read_text().split("\n")
     path.write_text("\n".join(lines[:len(lines) // 3]) + "\n")
     with pytest.raises(calcodes.WaveformError):
-        calcodes.analyse(calcodes.read_waveforms(path))
+        calcodes.analyse(calcodes.read_waveforms(path, calcodes.COLUMNS))
 
 
 def test_capacitors_follow_the_netlist(tmp_path):

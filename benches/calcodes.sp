@@ -25,7 +25,8 @@ Rcm   vcm_src  VCM   10
 
 Vclk clk_src 0 pulse(0 {vddd} 0 200p 200p 31.05n 62.5n)
 Rclk clk_src CLK 100
-Vrst rst_src 0 pwl(0 0 100n 0 100.2n {vddd})
+* The logic leaves reset at 3 us, once the generator is held settled (below)
+Vrst rst_src 0 pwl(0 0 3u 0 3.0002u {vddd})
 Rrst rst_src RST_N 100
 Vcal cal_src 0 0
 Rcal cal_src CAL_START 100
@@ -48,6 +49,33 @@ Vsigp sigp xanalog.xgng.vcm1 dc 0 sin(0 {amplitude} 250k 0 0 30)
 Vsign sign xanalog.xgng.vcm1 dc 0 sin(0 {-amplitude} 250k 0 0 30)
 Rsigp sigp xanalog.xgng.xchain.in1p 1meg
 Rsign sign xanalog.xgng.xchain.in1n 1meg
+
+* ------------------------------------------------------------------------------
+* Generator held settled at the start of the run
+* ------------------------------------------------------------------------------
+
+* The offset servos and mid-rails of the generator settle over 0.7 ms to 2 ms
+* after GNG_EN (gng_settle), far beyond a whole-circuit transient, and the
+* whole circuit has no operating point that ngspice finds. Over the first
+* 3.9 us, switches of this bench, not of the macro, hold the generator in the
+* state that it settles to without mismatch: both mid-rails, the filtered
+* stage-1 outputs and the stage-2 inputs at VDDH/2, each servo's integrating
+* capacitor shorted and its reference input at its mid-rail. The servo
+* amplifiers slew to mid-rail by about 3.5 us. The switches open before the
+* first calibration-mode sampling, and from then on the generator runs free.
+Vmid gng_mid 0 {vddh/2}
+Vhold hold 0 pwl(0 1 3.85u 1 3.9u 0)
+.model hold sw vt=0.5 vh=0 ron=1k roff=1e12
+Shold1  xanalog.xgng.vcm1             gng_mid                 hold 0 hold
+Shold2  xanalog.xgng.vcm2             gng_mid                 hold 0 hold
+Shold3  xanalog.xgng.xchain.x1p       gng_mid                 hold 0 hold
+Shold4  xanalog.xgng.xchain.x1n       gng_mid                 hold 0 hold
+Shold5  xanalog.xgng.xchain.in2p      gng_mid                 hold 0 hold
+Shold6  xanalog.xgng.xchain.in2n      gng_mid                 hold 0 hold
+Shold7  xanalog.xgng.xchain.xsv1.sum  xanalog.xgng.s1         hold 0 hold
+Shold8  xanalog.xgng.xchain.xsv1.ref  xanalog.xgng.vcm1       hold 0 hold
+Shold9  xanalog.xgng.xchain.xsv2.sum  xanalog.xgng.s2         hold 0 hold
+Shold10 xanalog.xgng.xchain.xsv2.ref  xanalog.xgng.vcm2       hold 0 hold
 
 * ------------------------------------------------------------------------------
 * Analog macro and logic
@@ -94,15 +122,16 @@ XinCAL_START CAL_START_B CAL_START VDDD 0 sg13g2_buf_1
 * ------------------------------------------------------------------------------
 
 * Simulator settings as in the top bench. Conversion 0 converts VIN at
-* mid-scale and gives the offset. Conversions 1
-* to 3 run at ATT11 alone, 4 to 6 at ATT10 alone and 7 to 9 at ATT9 alone.
+* mid-scale and gives the offset. Conversions 1 to 3 run at ATT11 alone, 4 to
+* 6 at ATT10 alone and 7 to 9 at ATT9 alone.
+.option klu
 .control
 set num_threads=1
 set xtrtol=7
 option reltol=1e-3 method=trap
 save v(VDDD) v(STROBE) v(R11) v(R10) v(R9) v(R8) v(R7) v(R6) v(R5) v(R4) v(R3) v(R2) v(R1) v(R0)
 + v(xanalog.gngp) v(xanalog.gngn) v(xanalog.SAMPLE) v(xanalog.CAL_SEL) v(xanalog.CALP) v(xanalog.CALN)
-tran 5n 10.25u uic
+tran 5n 13.25u uic
 set wr_singlescale
 set wr_vecnames
 wrdata calcodes.dat v(VDDD) v(STROBE) v(R11) v(R10) v(R9) v(R8) v(R7) v(R6) v(R5) v(R4) v(R3) v(R2) v(R1) v(R0)

@@ -74,11 +74,16 @@ XdrvD2  D2  low_src VDDD 0 sg13g2_buf_2
 XdrvD1  D1  low_src VDDD 0 sg13g2_buf_2
 XdrvD0  D0  low_src VDDD 0 sg13g2_buf_2
 
-* ATT11 and ATT8, 2.77 pF of 5.58 pF, for a gain near 0.5
-XdrvATT11 ATT11 high_src VDDD 0 sg13g2_buf_1
-XdrvATT10 ATT10 low_src  VDDD 0 sg13g2_buf_1
+* ATT10 alone, 3.38 pF. The search ends near code 2700 at slow_hot, where
+* sampled_sigma derives 256 LSB from .noise, but with this transient's
+* stimulus the charge model put the samples at 326 LSB rms at code 2700, with
+* peaks of 741 LSB past full scale (make calpath, slow_hot). ATT10 alone gives
+* about 190 LSB rms with every sample inside the scale, which the check of the
+* transfer needs.
+XdrvATT11 ATT11 low_src  VDDD 0 sg13g2_buf_1
+XdrvATT10 ATT10 high_src VDDD 0 sg13g2_buf_1
 XdrvATT9  ATT9  low_src  VDDD 0 sg13g2_buf_1
-XdrvATT8  ATT8  high_src VDDD 0 sg13g2_buf_1
+XdrvATT8  ATT8  low_src  VDDD 0 sg13g2_buf_1
 XdrvATT7  ATT7  low_src  VDDD 0 sg13g2_buf_1
 XdrvATT6  ATT6  low_src  VDDD 0 sg13g2_buf_1
 XdrvATT5  ATT5  low_src  VDDD 0 sg13g2_buf_1

@@ -97,8 +97,11 @@ Clf CAL_FAIL 0 10f
 * ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an
 * XSPICE device, here the logic, which made the run half as long again.
 * xtrtol keeps 7, and reltol = 1e-3 with trapezoidal integration cuts the run
-* to 14 to 17 CPU-minutes a corner. The code error stayed at 0 LSB, and 1 LSB
-* at slow_hot, as with the tighter settings, and no corner stalled.
+* to 14 to 17 CPU-minutes a corner under the load of CI. The code error stayed
+* at 0 LSB, and 1 LSB at slow_hot, as with the tighter settings, and no corner
+* stalled. The KLU solver takes 8% off again (8.3 against 9.0 CPU-minutes at
+* typical run alone, same codes and release gaps).
+.option klu
 .control
 set num_threads=1
 set xtrtol=7

@@ -12,11 +12,11 @@ from scripts import calcodes, calpath_transfer
 VDDD = 1.08
 
 
-def write_run(tmp_path, gain=1.0, garble=False):
+def write_run(tmp_path, gain=1.0, garble=False, scale=1.0):
     time = np.arange(0, 12e-6, 1e-9)
     phase = np.mod(time + 100e-9, 1e-6)
     sample = np.where((phase < 156.25e-9) | (phase > 931.25e-9), VDDD, 0.0)
-    vgng = 0.6 * np.sin(2 * math.pi * 310e3 * time) + 0.3 * np.sin(2 * math.pi * 740e3 * time + 1)
+    vgng = scale * 0.6 * np.sin(2 * math.pi * 310e3 * time) + scale * 0.3 * np.sin(2 * math.pi * 740e3 * time + 1)
     columns = {"time": time, "v(gngp)": 1.5 + vgng / 2, "v(gngn)": 1.5 - vgng / 2, "v(sample)": sample,
                "v(cal_sel)": np.full_like(time, VDDD), "v(vddd)": np.full_like(time, VDDD)}
     lines = [" ".join(calpath_transfer.COLUMNS)]
@@ -68,3 +68,15 @@ def test_log_without_codes_fails(tmp_path, capsys):
     waves, log = write_run(tmp_path)
     log.write_text("conversion 4 code 1.0\n")
     assert calpath_transfer.main([str(waves), str(log)]) == 1
+
+
+def test_samples_beyond_full_scale_are_left_out_and_counted(tmp_path, capsys):
+    status, figures = run(tmp_path, capsys, scale=2.5)
+    assert status == 0
+    assert figures["transfer_excluded"] >= 1
+    assert abs(figures["transfer_gain_error_pct"]) < 0.1
+
+
+def test_codes_inside_full_scale_leave_nothing_out(tmp_path, capsys):
+    status, figures = run(tmp_path, capsys)
+    assert figures["transfer_excluded"] == 0

@@ -253,6 +253,20 @@ samplings OUT stays at 0.604 V at fast_hot, where the gates leak most, and
 differs between its sides by 0.27 LSB at worst over 40 mismatch samples
 (att_leak, schematic).
 
+Ahead of OUT the attenuator is not yet linear at large swing: an unselected
+node follows the generator above some tens of kHz and leaves the rails
+beyond about 0.5 V a side, and its off gate conducts. With ATT10 selected
+the gain is 23.1% higher at 0.75 V a side than at 0.2 V at slow_hot (att_swing,
+schematic; row att_linearity, at most 1%, missed and listed). The derived
+sigma above takes the transfer as linear.
+
+A known 250 kHz signal fed into the generator through 1 MΩ and converted in
+calibration mode by the whole circuit with its logic follows the attenuator
+gains at ATT11, ATT10 and ATT9 alone within 4.5% (calcodes at typical,
+extracted core). Eight of its nine codes are within 1.4 LSB of OUT at their
+sampling; the first calibration-mode conversion after a conversion of VIN
+reads 17.8 LSB low (listed).
+
 7 Comparator
 ============
 

@@ -368,7 +368,9 @@ previous-sample term out of the hand-back figure.
 ngspice takes its largest step from the print step of tran, so a print step
 of 0.2 ns forced 0.2 ns steps and an hour a run. A print step of 2 ns to 5 ns
 lets the step adapt, and the calpath bench holds the comparator in reset,
-which cut its run time threefold again.
+which cut its run time threefold again. The whole-circuit benches use the KLU
+solver, which took top from 9.0 to 8.3 CPU-minutes at typical run alone
+with the same codes.
 
 4.6 Leakage of the off attenuator gates
 ---------------------------------------
@@ -411,11 +413,12 @@ R5). With a hand-back gain of 0.865, the top-plate gain of 0.968 times the
 share of the 2.27 pF DAC in the 2.54 pF that the dummy matches, the model
 follows the 20 codes of that run with a gain error of -0.13% and a residual
 of 14.3 LSB rms on a sigma of 216 LSB (calpath at slow_hot with the
-attenuator before note 4.9, schematic). calpath still selects ATT11 and ATT8,
-which with the attenuator of note 4.9 overdrive the converter (codes of 848
-LSB rms, OUT from -0.02 V to 1.37 V, make calpath at slow_hot), so its check
-of the transfer was not repeated on the final attenuator and its setting
-must follow the search code of about 2700.
+attenuator before note 4.9, schematic). With the attenuator of note 4.9,
+calpath at the search code of about 2700 put the modelled samples at 326 LSB
+rms with peaks of 741 LSB, past full scale, and at ATT10 alone its codes
+follow OUT within a few LSB but not the charge model (gain error 199%,
+make calpath at slow_hot, schematic), because of note 4.13. The check of the
+transfer on the final attenuator is open.
 
 4.9 Attenuator range short against the generator
 -------------------------------------------------
@@ -463,6 +466,57 @@ VCM, and a tolerance of 1e-3 or the trapezoidal rule moved the stop to the
 fast corners. The cause was not isolated. With holds 10 µm long the run
 passes at all five corners with the settings of every other bench
 (gng_settle, schematic), and the drive ratio of note 4.9 is 2.12 at worst.
+
+4.12 Whole-circuit calibration run with the servoed generator
+--------------------------------------------------------------
+
+The offset servos of the generator settle over milliseconds (note 2.15), and
+calcodes, a whole-circuit run of 10 µs, started with the generator outputs at
+the rails. Four starts failed. The operating point of the whole circuit did
+not converge with the generator enabled, nor of the analog macro alone
+(gmin and source stepping failed; the transient operating point left the
+generator outputs at 2 mV). Initial conditions on every generator node from
+an operating point of the generator alone stopped at the first step, and on
+the slow nodes alone they left the generator outputs at the rails while its
+bias started. Bench switches that tied the servo outputs to the mid-rails
+held the mid-rails down and stopped the bias starting, and switches that
+tied each servo reference to its stage output turned the common-mode error
+of the start into a differential one, which saturated stage 2 once they
+opened.
+
+The bench now holds the generator in the state that it settles to without
+mismatch, over the first 3.9 µs: both mid-rails, the filtered stage-1
+outputs and the stage-2 inputs at VDDH/2, each integrating capacitor shorted
+and each servo reference at its mid-rail, through switches of 1 kΩ that are
+part of the bench, not of the macro. The servo amplifiers reach mid-rail by
+about 3.5 µs, the switches open, and the generator runs free with the known
+signal (about 0.85 V peak differential). The logic leaves reset at 3 µs.
+OUT then follows the attenuator gains within 4.5% (row cal_path_gain,
+calcodes at typical, extracted core), and a scratch copy of the top netlist
+with ATT wired in reverse failed the row at 101%. The codes of conversions 2
+to 9 are within 1.4 LSB of OUT; conversion 1, the first in calibration mode
+after a conversion of VIN, reads 17.8 LSB low. A scratch run that saved the
+sampler nodes showed the bottom plates within 1.7 mV of OUT when sampling
+ends, so the error arises in the decisions; its cause is not isolated, and
+row cal_path_codes stands in signoff/pending.
+
+4.13 Unselected attenuator nodes beyond the rails
+-------------------------------------------------
+
+An unselected capacitor's switch node is held at VCM by a weak NMOS of
+about 1 MΩ (note 4.9), so above some tens of kHz it follows the generator.
+Beyond about 0.5 V a side it leaves the VDDA rails, its off transmission
+gate conducts, and the capacitor adds to the selected one. Bench att_swing
+drives the attenuator with ATT10 selected at 100 kHz: the gain is 0.531 at
+0.2 V a side and 0.654 at 0.75 V a side at slow_hot (23.1%), 19.2% higher at
+typical, 22.6% at slow_cold, 7.9% at fast_hot and 0.3% at fast_cold, with the
+ATT11 node swinging from 0.02 V to 1.35 V (schematic). The generator's sigma
+is about 0.34 V a side, so the gain bends near the outer top-bit boundaries,
+and the sampled noise is no longer Gaussian there. Row att_linearity (at
+most 1%) is missed and listed. Holds firm enough to keep the node inside the
+rails loaded the generator's output stage before (note 4.9); moving the
+switch to the generator side of each capacitor, or a hold that is firm only
+at high frequency, is the mend, not built yet.
 
 5 Crossed corners
 =================

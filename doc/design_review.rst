@@ -189,11 +189,13 @@ where it held.
      - Bench calcodes: the macro and its logic convert a 250 kHz signal fed
        through 1 MΩ into the generator at ATT11, ATT10 and ATT9 alone. Row
        cal_path_gain holds OUT to each attenuator gain and row cal_path_codes
-       every code to OUT at its sampling, at typical. With the first-cut
-       generator both were met (3.8%, 1.37 LSB), and a scratch copy of the
-       top netlist with ATT wired in reverse failed at 99.4%.
-     - Built. The offset servos of the present generator settle over
-       milliseconds, longer than the run, so both rows stand in
+       every code to OUT at its sampling, at typical. The bench holds the
+       generator settled over its first 3.9 µs (design notes 4.12). Gain
+       4.5% (met); a scratch copy of the top netlist with ATT wired in
+       reverse failed at 101%.
+     - Built. cal_path_codes is missed at 17.8 LSB by the first
+       calibration-mode conversion after a conversion of VIN (the other
+       eight within 1.4 LSB), cause not isolated, listed in
        signoff/pending.
    * - C4
      - The phase-margin rows could pass on the differential loop of a stage
@@ -291,14 +293,19 @@ then run on the shortest bench that shows it and fixed at its cause.
        holds on unselected nodes.
      - Row att_range at every corner (sampled_sigma): the search ends at
        least two codes inside its range with the sigma 3% off either way.
-     - Fixed.
+     - Fixed for the range. The derivation takes the transfer as linear,
+       which the weak holds break at large swing (row att_linearity, design
+       notes 4.13, listed); the check against calpath on the final
+       attenuator is open.
    * - F7
      - OUT leaves the VDDA rails at the tails of the stimulus.
      - moderate
      - Shown harmless: the DC transfer from OUT to the sampled code keeps
        the density at the seven boundaries within 1% of the Gaussian.
      - make caltransfer: 0.084% at slow_hot, 0.60% at fast_hot (schematic).
-     - Fixed, by analysis and run outside CI.
+     - Fixed, by analysis and run outside CI, for the sampling path from OUT
+       on. Ahead of OUT the attenuator bends at large swing (row
+       att_linearity, listed).
    * - F8
      - DAC weights sized at typical drift at the capacitor corners.
      - minor

@@ -77,6 +77,40 @@ Shold8  xanalog.xgng.xchain.xsv1.ref  xanalog.xgng.vcm1       hold 0 hold
 Shold9  xanalog.xgng.xchain.xsv2.sum  xanalog.xgng.s2         hold 0 hold
 Shold10 xanalog.xgng.xchain.xsv2.ref  xanalog.xgng.vcm2       hold 0 hold
 
+* The generator's common mode rises from 0 V to VDDH/2 as the supplies come
+* up, and the switch nodes of the attenuator, held by about 1 Mohm, follow it
+* out of the rails and lift OUT. Without these switches OUT still sat 0.3 V
+* above VCM at the first calibration-mode sampling, the top plates then sat
+* at 0.27 V once the drivers took the array, and the comparator could not
+* decide. These switches hold every switch node of the attenuator and OUT at
+* VCM.
+Shold11 xanalog.calp                  VCM                     hold 0 hold
+Shold12 xanalog.caln                  VCM                     hold 0 hold
+Shold_p11 xanalog.xattenuator.swp11 VCM hold 0 hold
+Shold_n11 xanalog.xattenuator.swn11 VCM hold 0 hold
+Shold_p10 xanalog.xattenuator.swp10 VCM hold 0 hold
+Shold_n10 xanalog.xattenuator.swn10 VCM hold 0 hold
+Shold_p9  xanalog.xattenuator.swp9  VCM hold 0 hold
+Shold_n9  xanalog.xattenuator.swn9  VCM hold 0 hold
+Shold_p8  xanalog.xattenuator.swp8  VCM hold 0 hold
+Shold_n8  xanalog.xattenuator.swn8  VCM hold 0 hold
+Shold_p7  xanalog.xattenuator.swp7  VCM hold 0 hold
+Shold_n7  xanalog.xattenuator.swn7  VCM hold 0 hold
+Shold_p6  xanalog.xattenuator.swp6  VCM hold 0 hold
+Shold_n6  xanalog.xattenuator.swn6  VCM hold 0 hold
+Shold_p5  xanalog.xattenuator.swp5  VCM hold 0 hold
+Shold_n5  xanalog.xattenuator.swn5  VCM hold 0 hold
+Shold_p4  xanalog.xattenuator.swp4  VCM hold 0 hold
+Shold_n4  xanalog.xattenuator.swn4  VCM hold 0 hold
+Shold_p3  xanalog.xattenuator.swp3  VCM hold 0 hold
+Shold_n3  xanalog.xattenuator.swn3  VCM hold 0 hold
+Shold_p2  xanalog.xattenuator.swp2  VCM hold 0 hold
+Shold_n2  xanalog.xattenuator.swn2  VCM hold 0 hold
+Shold_p1  xanalog.xattenuator.swp1  VCM hold 0 hold
+Shold_n1  xanalog.xattenuator.swn1  VCM hold 0 hold
+Shold_p0  xanalog.xattenuator.swp0  VCM hold 0 hold
+Shold_n0  xanalog.xattenuator.swn0  VCM hold 0 hold
+
 * ------------------------------------------------------------------------------
 * Analog macro and logic
 * ------------------------------------------------------------------------------

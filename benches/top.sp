@@ -89,8 +89,10 @@ Clf CAL_FAIL 0 10f
 
 * Conversion k starts at 187.5 ns + k us. Conversions 1 to 5 convert VIN with
 * the generator off. CAL_START rises after the strobe of conversion 5, so
-* conversion 6 ends without VALID, and conversions 7 and 8 are the first of
-* the offset step.
+* conversion 6 ends without VALID, and conversion 7 is the first of the
+* offset step, with ZERO held and no VALID. The run ends 62.5 ns after it;
+* a second conversion of the offset step, which repeats the first, added
+* 1 us, 12% of the run.
 * The run starts from every node at 0 V (uic) as the supplies ramp, because
 * the operating point with floating bottom plates did not converge at the
 * cold corners. The logic holds reset over the first 187.5 ns.
@@ -109,7 +111,7 @@ option reltol=1e-3 method=trap
 save v(VALID) v(CODE9) v(CODE8) v(CODE7) v(CODE6) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
 + v(VINP) v(VINN) v(CAL_START) v(VDDD) v(xdut.xanalog.SAMPLE) v(xdut.xanalog.ZERO) v(xdut.xanalog.DRV_EN)
 + i(Vdda) i(Vddh) i(Vrefp)
-tran 5n 9.25u uic
+tran 5n 8.25u uic
 
 * supply and reference currents over conversions 1 to 5
 meas tran idda_avg  avg i(Vdda)  from=1.1875u to=6.1875u

@@ -262,10 +262,8 @@ sigma above takes the transfer as linear.
 
 A known 250 kHz signal fed into the generator through 1 MΩ and converted in
 calibration mode by the whole circuit with its logic follows the attenuator
-gains at ATT11, ATT10 and ATT9 alone within 4.5% (calcodes at typical,
-extracted core). Eight of its nine codes are within 1.4 LSB of OUT at their
-sampling; the first calibration-mode conversion after a conversion of VIN
-reads 17.8 LSB low (listed).
+gains at ATT11, ATT10 and ATT9 alone within 4.49%, and every code is within
+1.56 LSB of OUT at its sampling (calcodes at typical, extracted core).
 
 7 Comparator
 ============

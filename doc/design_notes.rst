@@ -491,14 +491,22 @@ and each servo reference at its mid-rail, through switches of 1 kΩ that are
 part of the bench, not of the macro. The servo amplifiers reach mid-rail by
 about 3.5 µs, the switches open, and the generator runs free with the known
 signal (about 0.85 V peak differential). The logic leaves reset at 3 µs.
-OUT then follows the attenuator gains within 4.5% (row cal_path_gain,
-calcodes at typical, extracted core), and a scratch copy of the top netlist
-with ATT wired in reverse failed the row at 101%. The codes of conversions 2
-to 9 are within 1.4 LSB of OUT; conversion 1, the first in calibration mode
-after a conversion of VIN, reads 17.8 LSB low. A scratch run that saved the
-sampler nodes showed the bottom plates within 1.7 mV of OUT when sampling
-ends, so the error arises in the decisions; its cause is not isolated, and
-row cal_path_codes stands in signoff/pending.
+
+With the generator alone held, conversion 1, the first in calibration mode,
+read 17.8 LSB low while the other eight were within 1.4 LSB. Its bottom
+plates had followed OUT within 1.7 mV, but the first comparator decision,
+with 74.5 mV across the top plates, went the wrong way: the top plates sat
+at 0.27 V once the drivers took the array, too low for the NMOS input pair,
+and the latch kept the previous decision. OUT was 0.33 V above VCM at that
+sampling. As the generator's common mode rose from 0 V at the start, the
+switch nodes of the attenuator, held by about 1 MΩ, followed it out of the
+rails and lifted OUT through the off gates (note 4.13), and OUT returns to
+VCM only through its 1 MΩ bias. The bench's switches now also hold every
+switch node and OUT at VCM until 3.9 µs. OUT then follows the attenuator
+gains within 4.49% and every code is within 1.56 LSB of OUT (rows
+cal_path_gain and cal_path_codes, calcodes at typical, extracted core). A
+scratch copy of the top netlist with ATT wired in reverse, run through the
+same bench, failed cal_path_gain at 99.2%.
 
 4.13 Unselected attenuator nodes beyond the rails
 -------------------------------------------------
@@ -516,7 +524,10 @@ and the sampled noise is no longer Gaussian there. Row att_linearity (at
 most 1%) is missed and listed. Holds firm enough to keep the node inside the
 rails loaded the generator's output stage before (note 4.9); moving the
 switch to the generator side of each capacitor, or a hold that is firm only
-at high frequency, is the mend, not built yet.
+at high frequency, is the mend, not built yet. The same conduction lifted
+OUT by 0.3 V while the generator's common mode rose at the start of a
+whole-circuit run (note 4.12); a top-plate common mode of 0.27 V is then too
+low for the comparator to decide.
 
 5 Crossed corners
 =================

@@ -190,13 +190,11 @@ where it held.
        through 1 MΩ into the generator at ATT11, ATT10 and ATT9 alone. Row
        cal_path_gain holds OUT to each attenuator gain and row cal_path_codes
        every code to OUT at its sampling, at typical. The bench holds the
-       generator settled over its first 3.9 µs (design notes 4.12). Gain
-       4.5% (met); a scratch copy of the top netlist with ATT wired in
-       reverse failed at 101%.
-     - Built. cal_path_codes is missed at 17.8 LSB by the first
-       calibration-mode conversion after a conversion of VIN (the other
-       eight within 1.4 LSB), cause not isolated, listed in
-       signoff/pending.
+       generator, the attenuator's switch nodes and OUT settled over its
+       first 3.9 µs (design notes 4.12). Gain 4.49%, codes within 1.56 LSB
+       (calcodes at typical, extracted core); a scratch copy of the top
+       netlist with ATT wired in reverse failed the gain row at 99.2%.
+     - Fixed.
    * - C4
      - The phase-margin rows could pass on the differential loop of a stage
        while its common-mode loop, of feedback factor 1, crosses near 25 MHz

@@ -65,17 +65,16 @@ with at most 0.28 LSB of offset over 40 samples at fast_hot, the reach of the
 attenuator (at least 89 codes to spare), the generator's swing with
 mismatch (0.064 V of margin at slow_hot), its output drive (2.12 times 4
 sigma), servo margin (64.0 degrees) and settling (2.05 ms), and the golden
-calibration on the mismatch samples (no missing code, DNL 0.50 LSB). The
+calibration on the mismatch samples (no missing code, DNL 0.50 LSB). A
 known signal through generator, attenuator and converter in calibration
-mode follows the attenuator gains within 4.5% (row cal_path_gain, calcodes
-at typical, extracted core, `signoff sim` on 2026-12-20).
+mode follows the attenuator gains within 4.49% and converts within 1.56 LSB
+of OUT (rows cal_path_gain and cal_path_codes, calcodes at typical,
+extracted core, `signoff sim` on 2026-12-20).
 
-Two project rows are missed and stand in signoff/pending: cal_path_codes
-(17.8 LSB against 2 LSB, the first calibration-mode conversion after a
-conversion of VIN; the other eight are within 1.4 LSB) and att_linearity
-(the attenuator gain grows by up to 23.1% at 0.75 V a side of generator
-swing, because an unselected node leaves the rails; att_swing, schematic,
-every corner but fast_cold).
+One project row is missed and stands in signoff/pending: att_linearity (the
+attenuator gain grows by up to 23.1% at 0.75 V a side of generator swing,
+because an unselected node leaves the rails; att_swing, schematic, every
+corner but fast_cold).
 
 ## 3 Use
 

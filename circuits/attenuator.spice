@@ -127,33 +127,37 @@ XTN0  SWN0  OUTN SEL0  SEL0_N  VDDA VSS tgate wn=0.3u    wp=0.4u    ngn=1 ngp=1
 * leaks about 25 nA/um at 125 C with VGS = 0, and with the node at VSS every
 * off gate drew that current from OUT, which its 1 Mohm bias cannot hold. At
 * VCM the off gate sees only the swing of OUT, which leaks both ways alike.
-* The hold is weak, so that an unselected capacitor floats with the generator
-* above a few tens of kHz and does not load its output stage.
-XGP11 SWP11 SEL11_N VCM VSS sg13_lv_nmos w=0.15u   l=10u    $ about 1 Mohm, holds the DC alone
-XGP10 SWP10 SEL10_N VCM VSS sg13_lv_nmos w=0.15u   l=10u
-XGP9  SWP9  SEL9_N  VCM VSS sg13_lv_nmos w=0.15u   l=10u
-XGP8  SWP8  SEL8_N  VCM VSS sg13_lv_nmos w=0.15u   l=10u
-XGP7  SWP7  SEL7_N  VCM VSS sg13_lv_nmos w=0.15u   l=10u
-XGP6  SWP6  SEL6_N  VCM VSS sg13_lv_nmos w=0.15u   l=10u
-XGP5  SWP5  SEL5_N  VCM VSS sg13_lv_nmos w=0.15u   l=10u
-XGP4  SWP4  SEL4_N  VCM VSS sg13_lv_nmos w=0.15u   l=10u
-XGP3  SWP3  SEL3_N  VCM VSS sg13_lv_nmos w=0.15u   l=10u
-XGP2  SWP2  SEL2_N  VCM VSS sg13_lv_nmos w=0.15u   l=10u
-XGP1  SWP1  SEL1_N  VCM VSS sg13_lv_nmos w=0.15u   l=10u
-XGP0  SWP0  SEL0_N  VCM VSS sg13_lv_nmos w=0.15u   l=10u
+* The hold is firm, W/L = 2 with 0.6 V of gate drive, so that an unselected
+* capacitor loads the generator and its switch node stays near VCM. A hold of
+* about 1 Mohm let the node follow the generator above some tens of kHz and
+* leave the rails beyond 0.5 V a side, where its off gate conducted and the
+* gain grew by up to 23% (att_swing). The generator's output stage is sized
+* for this load.
+XGP11 SWP11 SEL11_N VCM VSS sg13_lv_nmos w=2u l=1u   $ firm: the node stays within 0.1 V of VCM at 0.75 V a side
+XGP10 SWP10 SEL10_N VCM VSS sg13_lv_nmos w=2u l=1u
+XGP9  SWP9  SEL9_N  VCM VSS sg13_lv_nmos w=2u l=1u
+XGP8  SWP8  SEL8_N  VCM VSS sg13_lv_nmos w=2u l=1u
+XGP7  SWP7  SEL7_N  VCM VSS sg13_lv_nmos w=2u l=1u
+XGP6  SWP6  SEL6_N  VCM VSS sg13_lv_nmos w=2u l=1u
+XGP5  SWP5  SEL5_N  VCM VSS sg13_lv_nmos w=2u l=1u
+XGP4  SWP4  SEL4_N  VCM VSS sg13_lv_nmos w=2u l=1u
+XGP3  SWP3  SEL3_N  VCM VSS sg13_lv_nmos w=2u l=1u
+XGP2  SWP2  SEL2_N  VCM VSS sg13_lv_nmos w=2u l=1u
+XGP1  SWP1  SEL1_N  VCM VSS sg13_lv_nmos w=2u l=1u
+XGP0  SWP0  SEL0_N  VCM VSS sg13_lv_nmos w=2u l=1u
 
-XGN11 SWN11 SEL11_N VCM VSS sg13_lv_nmos w=0.15u   l=10u
-XGN10 SWN10 SEL10_N VCM VSS sg13_lv_nmos w=0.15u   l=10u
-XGN9  SWN9  SEL9_N  VCM VSS sg13_lv_nmos w=0.15u   l=10u
-XGN8  SWN8  SEL8_N  VCM VSS sg13_lv_nmos w=0.15u   l=10u
-XGN7  SWN7  SEL7_N  VCM VSS sg13_lv_nmos w=0.15u   l=10u
-XGN6  SWN6  SEL6_N  VCM VSS sg13_lv_nmos w=0.15u   l=10u
-XGN5  SWN5  SEL5_N  VCM VSS sg13_lv_nmos w=0.15u   l=10u
-XGN4  SWN4  SEL4_N  VCM VSS sg13_lv_nmos w=0.15u   l=10u
-XGN3  SWN3  SEL3_N  VCM VSS sg13_lv_nmos w=0.15u   l=10u
-XGN2  SWN2  SEL2_N  VCM VSS sg13_lv_nmos w=0.15u   l=10u
-XGN1  SWN1  SEL1_N  VCM VSS sg13_lv_nmos w=0.15u   l=10u
-XGN0  SWN0  SEL0_N  VCM VSS sg13_lv_nmos w=0.15u   l=10u
+XGN11 SWN11 SEL11_N VCM VSS sg13_lv_nmos w=2u l=1u
+XGN10 SWN10 SEL10_N VCM VSS sg13_lv_nmos w=2u l=1u
+XGN9  SWN9  SEL9_N  VCM VSS sg13_lv_nmos w=2u l=1u
+XGN8  SWN8  SEL8_N  VCM VSS sg13_lv_nmos w=2u l=1u
+XGN7  SWN7  SEL7_N  VCM VSS sg13_lv_nmos w=2u l=1u
+XGN6  SWN6  SEL6_N  VCM VSS sg13_lv_nmos w=2u l=1u
+XGN5  SWN5  SEL5_N  VCM VSS sg13_lv_nmos w=2u l=1u
+XGN4  SWN4  SEL4_N  VCM VSS sg13_lv_nmos w=2u l=1u
+XGN3  SWN3  SEL3_N  VCM VSS sg13_lv_nmos w=2u l=1u
+XGN2  SWN2  SEL2_N  VCM VSS sg13_lv_nmos w=2u l=1u
+XGN1  SWN1  SEL1_N  VCM VSS sg13_lv_nmos w=2u l=1u
+XGN0  SWN0  SEL0_N  VCM VSS sg13_lv_nmos w=2u l=1u
 
 * ------------------------------------------------------------------------------
 * Output bias, 1 Mohm

@@ -149,9 +149,9 @@ Miller OTAs in the instrumentation arrangement, with a differential gain of
 700 kHz with a third pole between the stages. An offset servo on each stage
 integrates its differential output (25 MΩ into 10 pF) and returns it to the
 stage input through a divider of 1/33, so that no OTA offset is amplified to
-an output. The generator draws 94 µA to 483 µA from VDDH while on, and its
-outputs and servos settle within 2.05 ms of GNG_EN rising (gng_settle,
-slow_cold), inside the 4.1 ms of the settle step of calibration. In every
+an output. The generator draws 116 µA to 606 µA from VDDH while on
+(gng_startup), and its outputs and servos settle within 2.05 ms of GNG_EN
+rising (gng_settle, slow_cold), inside the 4.1 ms of the settle step of calibration. In every
 testbench of this section the generator is loaded by the attenuator in
 conversion, so that the dummy load of the attenuator stands in for the DAC.
 
@@ -168,17 +168,17 @@ and ends at 499.86 kHz.
 Corner     OUTP - OUTN, 1 kHz to 500 kHz
            (limit 0.5 to 0.8 V rms)
 =========  ==============================
-typical    0.602 V rms
-slow_hot   0.648 V rms
-slow_cold  0.593 V rms
-fast_hot   0.525 V rms
-fast_cold  0.523 V rms
+typical    0.610 V rms
+slow_hot   0.654 V rms
+slow_cold  0.599 V rms
+fast_hot   0.532 V rms
+fast_cold  0.530 V rms
 =========  ==============================
 
 Every OTA output, at its operating point with mismatch plus 3.5 sigma of its
-total noise, stays inside its swing with at least 0.064 V to spare over 40
+total noise, stays inside its swing with at least 0.057 V to spare over 40
 samples at slow_hot (gng_swing, schematic). The output stage carries at
-least 2.12 times 4 sigma of the noise current of its load at every corner
+least 1.08 times 4 sigma of the noise current of its load at every corner
 (gng_drive, an estimate from .noise, schematic). The in-band density falls
 by about 6 dB from 100 kHz to 500 kHz.
 
@@ -195,11 +195,11 @@ loops, held to the limit of 45°.
 =========  ============  ============  ============
 Corner     Stage 1       Stage 2       Servos
 =========  ============  ============  ============
-typical    77.7°         72.9°         64.4°
-slow_hot   79.4°         75.8°         64.9°
-slow_cold  78.0°         73.1°         64.0°
-fast_hot   77.9°         74.6°         65.5°
-fast_cold  76.5°         70.4°         64.4°
+typical    79.9°         79.5°         64.4°
+slow_hot   81.5°         81.3°         64.8°
+slow_cold  80.0°         78.5°         64.0°
+fast_hot   80.3°         81.0°         65.5°
+fast_cold  78.7°         78.6°         64.3°
 =========  ============  ============  ============
 
 5.3 Start-up and supply current
@@ -207,7 +207,7 @@ fast_cold  76.5°         70.4°         64.4°
 
 The self-biased reference is started on a VDDH ramp with GNG_EN high, and
 the start-up time runs from the start of the ramp to the last crossing of 95%
-of the final reference current. It is at most 3.15 µs, at slow_cold
+of the final reference current. It is at most 3.50 µs, at slow_cold
 (gng_startup, schematic). With GNG_EN low the generator draws at most 28 nA
 from VDDH (gng_settle, fast_hot, schematic).
 
@@ -218,9 +218,11 @@ The attenuator sets the sigma of the stimulus that reaches the DAC. Each
 side holds twelve cap_cmim in a ratio of 1.7, from 5.74 pF (ATT11) down to
 17 fF (ATT0), between the generator output and a switch node. A selected
 node is joined to OUT by a transmission gate. An unselected one is held at
-VCM by a weak NMOS, so that an off gate sees only the swing of OUT and leaks
-both ways alike, and the capacitor floats with the generator instead of
-loading it. OUT is biased at VCM through 1 MΩ. While the sampler converts, a
+VCM by an NMOS of W/L = 2, so that an off gate sees only the swing of OUT and
+leaks both ways alike, and the node stays within 0.12 V of VCM at 0.75 V a
+side of generator swing (att_swing, schematic); the generator's output stage
+carries that load. OUT is biased at
+VCM through 1 MΩ. While the sampler converts, a
 dummy of the DAC's capacitance is switched onto OUT and is reset to VCM in
 between, so that OUT sees the same load in every phase.
 
@@ -238,11 +240,11 @@ either way (sampled_sigma, schematic).
 Corner     Largest sigma     ATT code    Codes to spare
            (LSB)             for 256     (row att_range)
 =========  ================  ==========  ==============
-typical    296.1             3080        883
-slow_hot   306.8             2700        1019
-slow_cold  268.0             3754        89
-fast_hot   298.8             2736        975
-fast_cold  277.8             3400        413
+typical    297.1             3073        891
+slow_hot   307.9             2692        1259
+slow_cold  268.7             3744        107
+fast_hot   300.5             2721        991
+fast_cold  278.5             3392        429
 =========  ================  ==========  ==============
 
 The path from OUT to the sampled code is straight where the histogram counts.
@@ -253,17 +255,15 @@ samplings OUT stays at 0.604 V at fast_hot, where the gates leak most, and
 differs between its sides by 0.27 LSB at worst over 40 mismatch samples
 (att_leak, schematic).
 
-Ahead of OUT the attenuator is not yet linear at large swing: an unselected
-node follows the generator above some tens of kHz and leaves the rails
-beyond about 0.5 V a side, and its off gate conducts. With ATT10 selected
-the gain is 23.1% higher at 0.75 V a side than at 0.2 V at slow_hot (att_swing,
-schematic; row att_linearity, at most 1%, missed and listed). The derived
-sigma above takes the transfer as linear.
+Ahead of OUT the attenuator is linear over the generator's swing: with ATT10
+selected the gain at 0.75 V a side, about 2.2 sigma of the generator at
+slow_hot, is within 0.50% of the gain at 0.2 V at every corner (att_swing,
+schematic, row att_linearity).
 
 A known 250 kHz signal fed into the generator through 1 MΩ and converted in
 calibration mode by the whole circuit with its logic follows the attenuator
-gains at ATT11, ATT10 and ATT9 alone within 4.49%, and every code is within
-1.56 LSB of OUT at its sampling (calcodes at typical, extracted core).
+gains at ATT11, ATT10 and ATT9 alone within 4.64%, and every code is within
+1.69 LSB of OUT at its sampling (calcodes at typical, extracted core).
 
 7 Comparator
 ============

@@ -436,7 +436,8 @@ The attenuator is now twice as large again, 5.74 pF for ATT11. With the
 unselected capacitors held firmly at VCM this loaded the generator so much
 that its output stage drive fell to 0.80 of 4 sigma of its noise current at
 slow_cold (gng_drive, a scratch copy of the attenuator). An unselected node
-only needs its DC held, so its hold is now a weak NMOS of about 1 MΩ, and an
+only needs its DC held, so its hold was made a weak NMOS of about 1 MΩ (firm
+again since note 4.13), and an
 unselected capacitor floats with the generator above a few tens of kHz. The
 drive ratio is then 2.12 at worst (fast_cold), the largest sigma is 268.0 LSB
 at slow_cold and 306.8 LSB at slow_hot, and the search ends at least 89 codes
@@ -503,7 +504,7 @@ switch nodes of the attenuator, held by about 1 MΩ, followed it out of the
 rails and lifted OUT through the off gates (note 4.13), and OUT returns to
 VCM only through its 1 MΩ bias. The bench's switches now also hold every
 switch node and OUT at VCM until 3.9 µs. OUT then follows the attenuator
-gains within 4.49% and every code is within 1.56 LSB of OUT (rows
+gains within 4.64% and every code is within 1.69 LSB of OUT (rows
 cal_path_gain and cal_path_codes, calcodes at typical, extracted core). A
 scratch copy of the top netlist with ATT wired in reverse, run through the
 same bench, failed cal_path_gain at 99.2%.
@@ -511,23 +512,32 @@ same bench, failed cal_path_gain at 99.2%.
 4.13 Unselected attenuator nodes beyond the rails
 -------------------------------------------------
 
-An unselected capacitor's switch node is held at VCM by a weak NMOS of
-about 1 MΩ (note 4.9), so above some tens of kHz it follows the generator.
-Beyond about 0.5 V a side it leaves the VDDA rails, its off transmission
-gate conducts, and the capacitor adds to the selected one. Bench att_swing
-drives the attenuator with ATT10 selected at 100 kHz: the gain is 0.531 at
+An unselected capacitor's switch node was held at VCM by a weak NMOS of
+about 1 MΩ (note 4.9), so above some tens of kHz it followed the generator.
+Beyond about 0.5 V a side it left the VDDA rails, its off transmission gate
+conducted, and the capacitor added to the selected one. Bench att_swing
+drives the attenuator with ATT10 selected at 100 kHz: the gain was 0.531 at
 0.2 V a side and 0.654 at 0.75 V a side at slow_hot (23.1%), 19.2% higher at
 typical, 22.6% at slow_cold, 7.9% at fast_hot and 0.3% at fast_cold, with the
 ATT11 node swinging from 0.02 V to 1.35 V (schematic). The generator's sigma
-is about 0.34 V a side, so the gain bends near the outer top-bit boundaries,
-and the sampled noise is no longer Gaussian there. Row att_linearity (at
-most 1%) is missed and listed. Holds firm enough to keep the node inside the
-rails loaded the generator's output stage before (note 4.9); moving the
-switch to the generator side of each capacitor, or a hold that is firm only
-at high frequency, is the mend, not built yet. The same conduction lifted
-OUT by 0.3 V while the generator's common mode rose at the start of a
-whole-circuit run (note 4.12); a top-plate common mode of 0.27 V is then too
-low for the comparator to decide.
+is about 0.34 V a side, so the gain bent near the outer top-bit boundaries.
+The same conduction lifted OUT by 0.3 V while the generator's common mode
+rose at the start of a whole-circuit run (note 4.12).
+
+A firm hold alone (W/L = 2) kept the gain within 0.44% but cut the output
+stage drive to 0.89 of 4 sigma at slow_cold (gng_drive, scratch copy of the
+attenuator). The hold is now an NMOS of 2 µm by 1 µm and the generator's
+output stage has 40 reference units in place of 30 (60 µA at typical). The
+gain is within 0.50% at every corner (row att_linearity, att_swing), the
+switch node stays within 0.12 V of VCM, and the drive ratio is at least 1.08
+(slow_cold). The stage margins rose to 78.5° at worst, the generator's swing
+margin with mismatch is 0.057 V, its noise 0.530 V to 0.654 V, the search
+has at least 107 codes to spare, and the OUT offset at fast_hot is 0.28 LSB
+over 40 samples (gng_loop, gng_swing, gng_noise, sampled_sigma, att_leak,
+schematic). A hold of 1 µm by 0.5 µm made the settling run stop with a time
+step too small at VCM at fast_cold, as in note 4.11, and 10 pF on the
+bench's VCM made it stop at three corners; 2 µm by 1 µm and 0.6 µm by 0.3 µm
+both pass at all five corners (gng_settle).
 
 5 Crossed corners
 =================

@@ -191,7 +191,7 @@ where it held.
        cal_path_gain holds OUT to each attenuator gain and row cal_path_codes
        every code to OUT at its sampling, at typical. The bench holds the
        generator, the attenuator's switch nodes and OUT settled over its
-       first 3.9 µs (design notes 4.12). Gain 4.49%, codes within 1.56 LSB
+       first 3.9 µs (design notes 4.12). Gain 4.64%, codes within 1.69 LSB
        (calcodes at typical, extracted core); a scratch copy of the top
        netlist with ATT wired in reverse failed the gain row at 99.2%.
      - Fixed.
@@ -269,11 +269,13 @@ then run on the shortest bench that shows it and fixed at its cause.
      - The class-A output stage of the generator OTA cut off about 1.7% of
        the time at slow_cold with its attenuator load.
      - moderate
-     - Output stage of 30 reference units (22.6 µA at slow_cold), a narrower
-       noise bandwidth, and unselected attenuator capacitors held by a weak
-       NMOS so that they no longer load the generator.
+     - Output stage of 40 reference units (30 µA at slow_cold) and a
+       narrower noise bandwidth. Unselected attenuator capacitors were first
+       held by a weak NMOS to unload the generator, which broke the
+       attenuator's linearity (design notes 4.13); they are held firmly
+       again and the output stage carries them.
      - Row gng_drive at every corner: standing current over 4 sigma of the
-       load noise current (.noise estimate), 2.12 at worst (fast_cold).
+       load noise current (.noise estimate), 1.08 at worst (slow_cold).
      - Fixed.
    * - F5
      - calpath returned its noise currents to a node that does not exist.
@@ -291,19 +293,18 @@ then run on the shortest bench that shows it and fixed at its cause.
        holds on unselected nodes.
      - Row att_range at every corner (sampled_sigma): the search ends at
        least two codes inside its range with the sigma 3% off either way.
-     - Fixed for the range. The derivation takes the transfer as linear,
-       which the weak holds break at large swing (row att_linearity, design
-       notes 4.13, listed); the check against calpath on the final
-       attenuator is open.
+     - Fixed for the range, with the attenuator linear over the swing (row
+       att_linearity, 0.50% at worst). The check of the derivation against
+       calpath stands on the first attenuator; on the final one it is open
+       (calpath_setting in signoff/pending).
    * - F7
      - OUT leaves the VDDA rails at the tails of the stimulus.
      - moderate
      - Shown harmless: the DC transfer from OUT to the sampled code keeps
        the density at the seven boundaries within 1% of the Gaussian.
      - make caltransfer: 0.084% at slow_hot, 0.60% at fast_hot (schematic).
-     - Fixed, by analysis and run outside CI, for the sampling path from OUT
-       on. Ahead of OUT the attenuator bends at large swing (row
-       att_linearity, listed).
+     - Fixed, by analysis and run outside CI. Ahead of OUT the attenuator
+       is linear over the swing (row att_linearity, att_swing).
    * - F8
      - DAC weights sized at typical drift at the capacitor corners.
      - minor

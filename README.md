@@ -47,10 +47,10 @@ calibration-path figures are in the datasheet, section 6.
 | idda, VDDA in conversion, generator off | at most 45 uA at typical | 8.46 uA | typical | top, extracted core | met |
 | comparator_resolve, 0.8 mV | at most 12 ns | 5.11 ns | slow_hot | comparator, extracted core | met |
 | comparator_noise | at most 0.6 mV | 0.340 mV | fast_hot | comparator_noise, .noise estimate, extracted core | met |
-| gng_noise, 1 kHz to 500 kHz | 0.5 to 0.8 V rms | 0.523 to 0.648 V | fast_cold, slow_hot | gng_noise, .noise, schematic | met |
-| gng_stability_1 | at least 45 deg | 76.5 deg | fast_cold | gng_loop, schematic | met |
-| gng_stability_2 | at least 45 deg | 68.8 deg | slow_cold | gng_loop, schematic | met |
-| gng_startup | at most 10 us | 3.15 us | slow_cold | gng_startup, schematic | met |
+| gng_noise, 1 kHz to 500 kHz | 0.5 to 0.8 V rms | 0.530 to 0.654 V | fast_cold, slow_hot | gng_noise, .noise, schematic | met |
+| gng_stability_1 | at least 45 deg | 78.7 deg | fast_cold | gng_loop, schematic | met |
+| gng_stability_2 | at least 45 deg | 78.5 deg | slow_cold | gng_loop, schematic | met |
+| gng_startup | at most 10 us | 3.50 us | slow_cold | gng_startup, schematic | met |
 | logic_reset | 0 unknown outputs | 0 | RTL | logic, Icarus | met |
 | missing_codes (40 samples, slow_hot) | 0 | golden calibration: 0 | slow_hot | mismatch bench, golden model on schematic decks | model not built, pending |
 | sndr, dnl, inl, offsets (model) | 54 dB, 0.9 LSB | none | | model not built | pending |
@@ -62,19 +62,15 @@ The project adds rows of its own from the design reviews, all met in the
 same runs: the order of SAMPLE and DRV_EN (at least 31.2 ns against 15 ns
 each way), no VALID after CAL_START, OUT held at VCM (0.600 V to 0.607 V)
 with at most 0.28 LSB of offset over 40 samples at fast_hot, the reach of the
-attenuator (at least 89 codes to spare), the generator's swing with
-mismatch (0.064 V of margin at slow_hot), its output drive (2.12 times 4
-sigma), servo margin (64.0 degrees) and settling (2.05 ms), and the golden
+attenuator (at least 107 codes to spare), its linearity over the
+generator's swing (within 0.50%), the generator's swing with mismatch
+(0.057 V of margin at slow_hot), its output drive (1.08 times 4 sigma),
+servo margin (64.0 degrees) and settling (2.05 ms), and the golden
 calibration on the mismatch samples (no missing code, DNL 0.50 LSB). A
 known signal through generator, attenuator and converter in calibration
-mode follows the attenuator gains within 4.49% and converts within 1.56 LSB
+mode follows the attenuator gains within 4.64% and converts within 1.69 LSB
 of OUT (rows cal_path_gain and cal_path_codes, calcodes at typical,
 extracted core, `signoff sim` on 2026-12-20).
-
-One project row is missed and stands in signoff/pending: att_linearity (the
-attenuator gain grows by up to 23.1% at 0.75 V a side of generator swing,
-because an unselected node leaves the rails; att_swing, schematic, every
-corner but fast_cold).
 
 ## 3 Use
 

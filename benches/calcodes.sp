@@ -78,12 +78,12 @@ Shold9  xanalog.xgng.xchain.xsv2.sum  xanalog.xgng.s2         hold 0 hold
 Shold10 xanalog.xgng.xchain.xsv2.ref  xanalog.xgng.vcm2       hold 0 hold
 
 * The generator's common mode rises from 0 V to VDDH/2 as the supplies come
-* up, and the switch nodes of the attenuator, held by about 1 Mohm, follow it
-* out of the rails and lift OUT. Without these switches OUT still sat 0.3 V
-* above VCM at the first calibration-mode sampling, the top plates then sat
-* at 0.27 V once the drivers took the array, and the comparator could not
-* decide. These switches hold every switch node of the attenuator and OUT at
-* VCM.
+* up. With the attenuator's earlier holds of about 1 Mohm, the switch nodes
+* followed it out of the rails and lifted OUT: it still sat 0.3 V above VCM
+* at the first calibration-mode sampling, the top plates then sat at 0.27 V
+* once the drivers took the array, and the comparator could not decide.
+* These switches hold every switch node of the attenuator and OUT at VCM,
+* where they have long settled in the chip when calibration converts.
 Shold11 xanalog.calp                  VCM                     hold 0 hold
 Shold12 xanalog.caln                  VCM                     hold 0 hold
 Shold_p11 xanalog.xattenuator.swp11 VCM hold 0 hold

@@ -370,7 +370,11 @@ of 0.2 ns forced 0.2 ns steps and an hour a run. A print step of 2 ns to 5 ns
 lets the step adapt, and the calpath bench holds the comparator in reset,
 which cut its run time threefold again. The whole-circuit benches use the KLU
 solver, which took top from 9.0 to 8.3 CPU-minutes at typical run alone
-with the same codes.
+with the same codes, and top ends after the first conversion of the offset
+step. A clean-clone run of the whole of CI (`bash .ci/run`, commit 819f758,
+empty HOME, on this machine) then took 15 min 42 s and 86 CPU-minutes of
+user time, against 26 min and 161 CPU-minutes before; top took about 7
+minutes a corner within it and calcodes 9 minutes.
 
 4.6 Leakage of the off attenuator gates
 ---------------------------------------

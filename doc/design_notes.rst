@@ -579,18 +579,20 @@ fs_high_hot        2.99            0.303           0.607            0.081
 =================  ==============  ==============  ===============  ==================
 
 The generator benches at the same crossings gave the figures below
-(schematic).
+(schematic), run again after the change of note 4.13 (``make -j4`` of the
+gng_noise, gng_loop, gng_startup and att_leak logs of ``make crossed``; the
+att_leak figures above are from that run and did not move).
 
 =================  ============  ===========  ===========  ============  ============
 Crossing           vout_rms_v    pm stage 1   pm stage 2   pm servo      t_start_us
                    (0.5 to 0.8)  (45 deg)     (45 deg)     (45 deg)      (at most 10)
 =================  ============  ===========  ===========  ============  ============
-ss_cold_bcs        0.529         76.1         70.2         64.3          2.28
-ff_hot_low_wcs     0.637         79.3         75.5         64.9          1.83
-sf_low_cold        0.574         77.1         71.8         64.1          2.31
-sf_high_hot        0.606         78.8         75.2         65.1          1.62
-fs_low_cold        0.570         77.1         72.0         64.1          2.30
-fs_high_hot        0.601         78.8         75.3         65.1          1.91
+ss_cold_bcs        0.533         78.3         76.8         64.3          2.57
+ff_hot_low_wcs     0.645         81.4         81.4         64.9          2.53
+sf_low_cold        0.580         79.2         77.9         64.1          2.90
+sf_high_hot        0.613         81.1         81.6         65.0          2.14
+fs_low_cold        0.576         79.2         78.1         64.1          3.06
+fs_high_hot        0.610         81.0         81.6         65.1          2.16
 =================  ============  ===========  ===========  ============  ============
 
 Two failures were met. At ff_hot_low_wcs the OUT offset is 0.94 LSB against

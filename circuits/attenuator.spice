@@ -133,7 +133,7 @@ XTN0  SWN0  OUTN SEL0  SEL0_N  VDDA VSS tgate wn=0.3u    wp=0.4u    ngn=1 ngp=1
 * leave the rails beyond 0.5 V a side, where its off gate conducted and the
 * gain grew by up to 23% (att_swing). The generator's output stage is sized
 * for this load.
-XGP11 SWP11 SEL11_N VCM VSS sg13_lv_nmos w=2u l=1u   $ firm: the node stays within 0.1 V of VCM at 0.75 V a side
+XGP11 SWP11 SEL11_N VCM VSS sg13_lv_nmos w=2u l=1u   $ firm: the node stays within 0.12 V of VCM at 0.75 V a side (att_swing)
 XGP10 SWP10 SEL10_N VCM VSS sg13_lv_nmos w=2u l=1u
 XGP9  SWP9  SEL9_N  VCM VSS sg13_lv_nmos w=2u l=1u
 XGP8  SWP8  SEL8_N  VCM VSS sg13_lv_nmos w=2u l=1u

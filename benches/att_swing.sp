@@ -23,10 +23,10 @@ Vlow  low_src  0 0
 * ------------------------------------------------------------------------------
 
 * A 100 kHz sine in antiphase around the generator's mid-rail, behind its
-* 2 kohm isolation resistors. 100 kHz is well above the corner of the weak
-* hold on an unselected node (1 Mohm with 5.74 pF, 28 kHz), where the node
-* follows the generator. The generator's own sigma is about 0.34 V a side at
-* slow_hot, so 0.75 V a side is about 2.2 sigma.
+* 2 kohm isolation resistors. 100 kHz lies in the generator's band, where an
+* unselected node held by about 1 Mohm (1 Mohm with 5.74 pF, 28 kHz) followed
+* the generator and left the rails. The generator's own sigma is about 0.34 V
+* a side at slow_hot, so 0.75 V a side is about 2.2 sigma.
 .param swing = 0.2
 Vgp gp_src 0 dc {vddh/2} sin({vddh/2} {swing} 100k)
 Vgn gn_src 0 dc {vddh/2} sin({vddh/2} {-swing} 100k)

@@ -242,7 +242,7 @@ Corner     Largest sigma     ATT code    Codes to spare
 =========  ================  ==========  ==============
 typical    297.1             3073        891
 slow_hot   307.9             2692        1259
-slow_cold  268.7             3744        107
+slow_cold  268.8             3744        107
 fast_hot   300.5             2721        991
 fast_cold  278.5             3392        429
 =========  ================  ==========  ==============
@@ -251,8 +251,8 @@ The path from OUT to the sampled code is straight where the histogram counts.
 Driven in 21 DC steps from -1.0 V to +1.0 V differential (caltransfer,
 schematic), the density of codes at the seven top-bit boundaries is off the
 Gaussian by 0.084% at most at slow_hot and 0.60% at fast_hot. Between
-samplings OUT stays at 0.604 V at fast_hot, where the gates leak most, and
-differs between its sides by 0.27 LSB at worst over 40 mismatch samples
+samplings OUT stays at 0.607 V at fast_hot, where the gates leak most, and
+differs between its sides by 0.28 LSB at worst over 40 mismatch samples
 (att_leak, schematic).
 
 Ahead of OUT the attenuator is linear over the generator's swing: with ATT10

@@ -388,7 +388,8 @@ differential offset of 7.1 LSB rms, 22.3 LSB at worst, over 40 samples at
 fast_hot with the old attenuator. Unselected nodes are now held at VCM by a
 long-channel NMOS, so that an off gate sees only the swing of OUT, which
 leaks both ways alike. The same run now reads 0.604 V and an offset of
--0.27 LSB to -0.15 LSB (rows out_level and out_offset, schematic). The
+-0.27 LSB to -0.15 LSB (rows out_level and out_offset, schematic; 0.607 V
+and 0.28 LSB at worst with the firm holds of note 4.13). The
 remaining offset comes from the off calibration gates of the sampler and
 depends on the code that the drivers hold.
 

@@ -255,9 +255,10 @@ then run on the shortest bench that shows it and fixed at its cause.
      - serious
      - Unselected switch nodes held at VCM instead of VSS.
      - Rows out_level (every corner) and out_offset (40 samples at
-       fast_hot): 0.604 V and 0.27 LSB at worst.
+       fast_hot): 0.607 V and 0.28 LSB at worst with the firm holds of
+       design notes 4.13 (0.604 V and 0.27 LSB with the weak ones).
      - Fixed. At the crossed corner ff, 125 °C, VDDA 1.08 V the offset is
-       0.95 LSB, listed in signoff/pending.
+       0.94 LSB, listed in signoff/pending.
    * - F3
      - VDDA gates driven straight from VDDD logic drew current at fast_hot.
      - moderate

@@ -230,8 +230,8 @@ The sampled sigma is derived from the generator's .noise through a charge
 model of OUT. Twice a conversion a load of C0 replaces the one on OUT, the
 reset dummy at the end of sampling and the DAC at its start, and the DAC hands
 back 0.865 of the previous sample. The model follows the codes of the
-calibration path bench calpath within 0.2% (slow_hot, first attenuator and
-generator, schematic). The largest sigma, with every ATT bit set, is listed
+calibration path bench calpath within 1.6% (slow_hot, ATT10 alone, final
+attenuator and generator, schematic; 0.2% with the first ones). The largest sigma, with every ATT bit set, is listed
 below with the code that the sigma search reaches for 256 LSB and the codes it
 has to spare at the ends of its range with the derived sigma taken 3% off
 either way (sampled_sigma, schematic).

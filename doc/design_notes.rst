@@ -422,8 +422,11 @@ attenuator before note 4.9, schematic). With the attenuator of note 4.9,
 calpath at the search code of about 2700 put the modelled samples at 326 LSB
 rms with peaks of 741 LSB, past full scale, and at ATT10 alone its codes
 follow OUT within a few LSB but not the charge model (gain error 199%,
-make calpath at slow_hot, schematic), because of note 4.13. The check of the
-transfer on the final attenuator is open.
+make calpath at slow_hot, schematic), because of note 4.13. With the firm
+holds of that note, calpath at ATT10 alone follows the model with a gain
+error of -1.6% and a residual of 3.4 LSB rms on a sigma of 204.5 LSB, no
+sample beyond full scale, and OUT from 0.16 V to 1.03 V, inside the rails
+(make calpath at slow_hot, schematic).
 
 4.9 Attenuator range short against the generator
 -------------------------------------------------

@@ -294,10 +294,9 @@ then run on the shortest bench that shows it and fixed at its cause.
        holds on unselected nodes.
      - Row att_range at every corner (sampled_sigma): the search ends at
        least two codes inside its range with the sigma 3% off either way.
-     - Fixed for the range, with the attenuator linear over the swing (row
-       att_linearity, 0.50% at worst). The check of the derivation against
-       calpath stands on the first attenuator; on the final one it is open
-       (calpath_setting in signoff/pending).
+     - Fixed, with the attenuator linear over the swing (row att_linearity,
+       0.50% at worst). make calpath at slow_hot on the final attenuator
+       follows the charge model within -1.6% (ATT10 alone).
    * - F7
      - OUT leaves the VDDA rails at the tails of the stimulus.
      - moderate

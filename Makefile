@@ -11,26 +11,44 @@ CORNER  ?= typical
 
 RTL     := rtl/dufcal_logic.sv
 COSIM   := benches/cosim/dufcal_logic_cosim.sv
+CELLS_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
 CALMODE := benches/cosim/dufcal_calmode_cosim.sv
+MODEL_SV := model/dufcal_model_pkg.sv model/noise_source.sv model/generator.sv model/attenuator.sv model/sampler.sv \
+            model/cdac.sv model/comparator.sv model/dufcal_model.sv model/harness.sv
 
-.PHONY: all rtl gds layout-figure top bench calpath caltransfer crossed calibration-spread pytest
+.PHONY: all rtl model gds layout-figure top bench calpath caltransfer crossed calibration-spread pytest
 .PHONY: signoff signoff-macro signoff-core test clean
 
-all: rtl gds
+all: rtl model gds
 
 # ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
 
+# The kit's cell models stand behind the clock gate. Icarus warns that it
+# ignores their conditional timing paths, which carry no delay here.
+
 rtl: build/rtl/dufcal_logic.vvp build/rtl/dufcal_calmode.vvp
 
 build/rtl/dufcal_logic.vvp: $(RTL) $(COSIM)
 	mkdir -p $(@D)
-	iverilog -g2012 -Wall -Wno-timescale -o $@ -s dufcal_logic_cosim $(RTL) $(COSIM)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s dufcal_logic_cosim $(RTL) $(COSIM) $(CELLS_V) 2> $@.log || { cat $@.log; exit 1; }
+	@grep -v "sorry: ifnone" $@.log || true
 
 build/rtl/dufcal_calmode.vvp: $(RTL) $(CALMODE)
 	mkdir -p $(@D)
-	iverilog -g2012 -Wall -Wno-timescale -o $@ -s dufcal_calmode_cosim $(RTL) $(CALMODE)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s dufcal_calmode_cosim $(RTL) $(CALMODE) $(CELLS_V) 2> $@.log || { cat $@.log; exit 1; }
+	@grep -v "sorry: ifnone" $@.log || true
+
+# Real-number model of the macro around the unchanged RTL, under Verilator
+model: build/model/Vharness
+
+build/model/Vharness: $(MODEL_SV) model/main.cpp $(RTL)
+	mkdir -p $(@D)
+	verilator --cc --exe --build -O3 -j 2 --x-assign fast --x-initial fast --noassert --timescale 1ns/1ps \
+	  -Wno-fatal -Wno-lint -Wno-style -CFLAGS -O3 \
+	  --top-module harness -Mdir build/model/obj -o ../Vharness \
+	  $(MODEL_SV) $(RTL) $(CELLS_V) model/main.cpp > $@.log 2>&1 || { tail -40 $@.log; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Layout

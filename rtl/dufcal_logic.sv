@@ -38,6 +38,9 @@ module dufcal_logic (
     ST_IDLE,
     ST_OFFSET,
     ST_SETTLE,
+    ST_SEARCH,
+    ST_HISTOGRAM,
+    ST_CORRECT,
     ST_CHECK,
     ST_DONE
   } state_t;
@@ -87,7 +90,7 @@ module dufcal_logic (
   always_comb
     case (state)
       ST_OFFSET: next_mode = MODE_ZERO;
-      ST_SETTLE: next_mode = MODE_CAL;
+      ST_SETTLE, ST_SEARCH, ST_HISTOGRAM: next_mode = MODE_CAL;
       default:   next_mode = MODE_VIN;
     endcase
 
@@ -148,7 +151,8 @@ module dufcal_logic (
   // ---------------------------------------------------------------------------
 
   logic        [11:0] raw2;
-  logic        [9:0]  t2 [8];
+  logic signed [9:0]  t2 [8];
+  logic               engine_enable;
   logic signed [9:0]  correction;
   logic signed [13:0] corrected;
   logic signed [13:0] shifted;
@@ -182,45 +186,165 @@ module dufcal_logic (
   // Calibration engine
   // ---------------------------------------------------------------------------
 
-  logic        engine_enable;
-  logic [12:0] count;
+  // Hit target of the sigma search, floor(N * 0.0374724) for a sigma of 256
+  // LSB, and the intervals of the offset-corrected raw code in 1/64 LSB
+  localparam int TARGET_SHORT = 2455;
+  localparam int TARGET_LONG  = 9823;
+  localparam int LOWER_FROM   = 27 * 64;
+  localparam int LOWER_TO     = 91 * 64;
+  localparam int UPPER_FROM   = 965 * 64;
+  localparam int UPPER_TO     = 1029 * 64;
+
+  // D(i) is formed in units of 2^-30 half LSBs: the histogram term with
+  // P^-1 in 12 fractional bits, NS = 2^22 and Bw = 8
+  localparam int  PRODUCT_BITS = 48;
+  localparam int  ROUND_SHIFT  = 30;
+  localparam int  LIMIT_HALF   = 32;
+  localparam logic signed [PRODUCT_BITS-1:0] NS_TERM = 48'sd1 <<< 34;
+
+  logic        engine_clk;
+  logic [22:0] count;
   logic [16:0] offset_sum;
   logic signed [17:0] offset_error;
   logic signed [9:0]  offset_correction;
-  logic        att_in_range;
+  logic signed [18:0] centred;
+  logic        hit;
+  logic [18:0] hits;
+  logic [3:0]  att_bit;
+  logic        long_step;
+  logic [22:0] step_samples;
+  logic [18:0] target;
+  logic [22:0] histogram [1:7];
+  logic [2:0]  bin;
+  logic        in_bin;
   logic        converted;
 
   assign engine_enable = state != ST_DONE || start_edge;
 
+  // The engine clock stops once calibration is done
+  sg13g2_lgcp_1 engine_gate (
+    .GCLK (engine_clk),
+    .CLK  (clk),
+    .GATE (engine_enable)
+  );
+
   // A conversion of VIN still under way when calibration starts ends
   // without VALID, so that no strobe follows the start request
-  assign calibrating   = state != ST_IDLE && state != ST_DONE;
-  assign converted     = last_cycle && mode != MODE_VIN;
-  assign offset_error  = $signed({1'b0, offset_sum}) - 18'(OFFSET_ZERO_SUM);
+  assign calibrating  = state != ST_IDLE && state != ST_DONE;
+  assign converted    = last_cycle && mode != MODE_VIN;
+  assign offset_error = $signed({1'b0, offset_sum}) - 18'(OFFSET_ZERO_SUM);
 
   // Rounded -O in half LSBs, from the sum in 1/64 LSB
   assign offset_correction = -10'($signed(offset_error + 18'sd16) >>> 5);
 
-  // The sigma search is not built yet, so ATT never ends inside its range and
-  // the check keeps the offset correction alone
-  assign att_in_range = 1'b0;
+  // Outer intervals
+  assign centred = $signed({2'b00, raw2, 5'b00000}) - 19'(offset_error);
+  assign hit     = (centred >= 19'(LOWER_FROM) && centred < 19'(LOWER_TO))
+                || (centred >= 19'(UPPER_FROM) && centred < 19'(UPPER_TO));
 
-  always_ff @(posedge clk or negedge reset_done)
+  // The last three search steps take 2^18 samples, the first nine 2^16
+  assign long_step    = att_bit <= 4'd2;
+  assign step_samples = long_step ? 23'((1 << 18) - 1) : 23'((1 << 16) - 1);
+  assign target       = long_step ? 19'(TARGET_LONG) : 19'(TARGET_SHORT);
+
+  // Bins of 8 codes centred on raw code 128 i: 256 i - 8 <= raw2 < 256 i + 8
+  logic [11:0] raw_shifted;
+
+  assign raw_shifted = raw2 + 12'd8;
+  assign bin         = raw_shifted[10:8];
+  assign in_bin      = raw_shifted[7:4] == 4'd0 && !raw_shifted[11] && bin != 3'd0;
+
+  // ---------------------------------------------------------------------------
+  // Correction arithmetic
+  // ---------------------------------------------------------------------------
+
+  // P^-1(i) * 2^12 of the Gaussian bins, mean 528 and sigma 256
+  function automatic logic [20:0] inverse_probability(input logic [2:0] index);
+    case (index)
+      3'd1:    return 21'd1113574;
+      3'd2:    return 21'd577745;
+      3'd3:    return 21'd384874;
+      3'd4:    return 21'd329204;
+      3'd5:    return 21'd361558;
+      3'd6:    return 21'd509864;
+      3'd7:    return 21'd923199;
+      default: return 21'd0;
+    endcase
+  endfunction
+
+  logic [2:0]  index;
+  logic [4:0]  multiplier_bit;
+  logic [20:0] inverse;
+  logic signed [PRODUCT_BITS-1:0] multiplicand;
+  logic signed [PRODUCT_BITS-1:0] accumulator;
+  logic signed [PRODUCT_BITS-1:0] rounded;
+  logic signed [PRODUCT_BITS-1:0] offset_term;
+  logic signed [PRODUCT_BITS-1:0] offset_first;
+  logic signed [PRODUCT_BITS-1:0] offset_stride;
+  logic signed [7:0]  step [1:7];
+  logic        implausible;
+  logic        too_large;
+  logic        att_at_end;
+
+  assign inverse = inverse_probability(index);
+
+  // O Bw (128 i - 528) / 256^2 is offset_error (8 i - 33) in 2^-16 half
+  // LSBs, formed as -25 offset_error for i = 1 plus 8 offset_error a bin
+  assign offset_first  = -((PRODUCT_BITS'(offset_error) <<< 4) + (PRODUCT_BITS'(offset_error) <<< 3)
+                           + PRODUCT_BITS'(offset_error));
+  assign offset_stride = PRODUCT_BITS'(offset_error) <<< 3;
+
+  assign rounded   = (accumulator + (48'sd1 <<< (ROUND_SHIFT - 1))) >>> ROUND_SHIFT;
+  assign too_large = accumulator > (48'(LIMIT_HALF) <<< ROUND_SHIFT)
+                  || accumulator < -(48'(LIMIT_HALF) <<< ROUND_SHIFT);
+  assign att_at_end = att == 12'h000 || att == 12'hFFF;
+
+  // Table from the steps, zero at segment 4, each entry less -O
+  logic signed [9:0] table_entry [8];
+
+  always_comb begin
+    table_entry[4] = 10'sd0;
+    table_entry[5] = 10'(step[5]);
+    table_entry[6] = 10'(step[5]) + 10'(step[6]);
+    table_entry[7] = 10'(step[5]) + 10'(step[6]) + 10'(step[7]);
+    table_entry[3] = -10'(step[4]);
+    table_entry[2] = -10'(step[4]) - 10'(step[3]);
+    table_entry[1] = -10'(step[4]) - 10'(step[3]) - 10'(step[2]);
+    table_entry[0] = -10'(step[4]) - 10'(step[3]) - 10'(step[2]) - 10'(step[1]);
+  end
+
+  // ---------------------------------------------------------------------------
+  // Sequence
+  // ---------------------------------------------------------------------------
+
+  always_ff @(posedge engine_clk or negedge reset_done)
     if (!reset_done) begin
-      state      <= ST_IDLE;
-      count      <= 13'd0;
-      offset_sum <= 17'd0;
-      gng_en     <= 1'b0;
-      att        <= 12'd0;
-      cal_done   <= 1'b0;
-      cal_fail   <= 1'b0;
+      state          <= ST_IDLE;
+      count          <= 23'd0;
+      offset_sum     <= 17'd0;
+      hits           <= 19'd0;
+      att_bit        <= 4'd11;
+      index          <= 3'd1;
+      multiplier_bit <= 5'd0;
+      multiplicand   <= '0;
+      accumulator    <= '0;
+      offset_term    <= '0;
+      implausible    <= 1'b0;
+      gng_en         <= 1'b0;
+      att            <= 12'd0;
+      cal_done       <= 1'b0;
+      cal_fail       <= 1'b0;
       for (int k = 0; k < 8; k++) t2[k] <= 10'd0;
-    end else if (engine_enable) begin
+      for (int k = 1; k < 8; k++) begin
+        histogram[k] <= 23'd0;
+        step[k]      <= 8'sd0;
+      end
+    end else begin
       case (state)
         ST_IDLE, ST_DONE:
           if (start_edge) begin
             state      <= ST_OFFSET;
-            count      <= 13'd0;
+            count      <= 23'd0;
             offset_sum <= 17'd0;
             gng_en     <= 1'b1;
             cal_done   <= 1'b0;
@@ -230,23 +354,83 @@ module dufcal_logic (
         ST_OFFSET:
           if (converted && mode == MODE_ZERO) begin
             offset_sum <= offset_sum + 17'(raw2);
-            count      <= count + 13'd1;
-            if (count == 13'(OFFSET_CONVERSIONS - 1)) begin
-              state <= ST_SETTLE;
-              count <= 13'd0;
-              att   <= 12'b1000_0000_0000;
+            count      <= count + 23'd1;
+            if (count == 23'(OFFSET_CONVERSIONS - 1)) begin
+              state   <= ST_SETTLE;
+              count   <= 23'd0;
+              att     <= 12'h800;
+              att_bit <= 4'd11;
             end
           end
 
         ST_SETTLE:
           if (converted && mode == MODE_CAL) begin
-            count <= count + 13'd1;
-            if (count == 13'(SETTLE_CONVERSIONS - 1)) state <= ST_CHECK;
+            count <= count + 23'd1;
+            if (count == 23'(SETTLE_CONVERSIONS - 1)) begin
+              state <= ST_SEARCH;
+              count <= 23'd0;
+              hits  <= 19'd0;
+            end
           end
 
+        // More hits in the tails than the target means sigma is too large
+        ST_SEARCH:
+          if (converted && mode == MODE_CAL) begin
+            count <= count + 23'd1;
+            hits  <= hits + 19'(hit);
+            if (count == step_samples) begin
+              count <= 23'd0;
+              hits  <= 19'd0;
+              if (hits + 19'(hit) > target) att[att_bit] <= 1'b0;
+              if (att_bit == 4'd0) begin
+                state <= ST_HISTOGRAM;
+                for (int k = 1; k < 8; k++) histogram[k] <= 23'd0;
+              end else begin
+                att[att_bit - 4'd1] <= 1'b1;
+                att_bit <= att_bit - 4'd1;
+              end
+            end
+          end
+
+        ST_HISTOGRAM:
+          if (converted && mode == MODE_CAL) begin
+            count <= count + 23'd1;
+            if (in_bin) histogram[bin] <= histogram[bin] + 23'd1;
+            if (count == 23'((1 << 22) - 1)) begin
+              state          <= ST_CORRECT;
+              index          <= 3'd1;
+              multiplier_bit <= 5'd21;
+              offset_term    <= offset_first;
+              implausible    <= 1'b0;
+            end
+          end
+
+        // D(i) one bin at a time: P^-1(i) H(i) by shift and add over the
+        // 21 bits of the ROM word, less NS and the offset term
+        ST_CORRECT:
+          if (multiplier_bit == 5'd21) begin
+            multiplicand   <= PRODUCT_BITS'(histogram[index]);
+            accumulator    <= -NS_TERM - (offset_term <<< 16);
+            multiplier_bit <= 5'd0;
+          end else if (multiplier_bit == 5'd22) begin
+            step[index]    <= too_large ? 8'sd0 : 8'(rounded);
+            implausible    <= implausible | too_large;
+            offset_term    <= offset_term + offset_stride;
+            multiplier_bit <= 5'd21;
+            index          <= index + 3'd1;
+            if (index == 3'd7) state <= ST_CHECK;
+          end else begin
+            if (inverse[multiplier_bit]) accumulator <= accumulator + multiplicand;
+            multiplicand   <= multiplicand <<< 1;
+            multiplier_bit <= multiplier_bit == 5'd20 ? 5'd22 : multiplier_bit + 5'd1;
+          end
+
+        // A search stuck at an end of ATT or a step beyond 16 LSB keeps the
+        // offset correction alone
         ST_CHECK: begin
-          for (int k = 0; k < 8; k++) t2[k] <= offset_correction;
-          cal_fail <= !att_in_range;
+          for (int k = 0; k < 8; k++)
+            t2[k] <= (implausible || att_at_end) ? offset_correction : table_entry[k] + offset_correction;
+          cal_fail <= implausible || att_at_end;
           gng_en   <= 1'b0;
           att      <= 12'd0;
           cal_done <= 1'b1;

@@ -57,8 +57,11 @@ def band(low, high, mean=MEAN, sigma=SIGMA):
     return normal_cdf((high - mean) / sigma) - normal_cdf((low - mean) / sigma)
 
 
-# Ideal bin probabilities and sigma target, the two ROMs of the engine
+# Ideal bin probabilities and sigma target, the two ROMs of the engine. The
+# logic holds P^-1 with 12 fractional bits, and so does this model, so that
+# both round D(i) on exactly the same number.
 PROBABILITY = np.array([band(centre - BIN_WIDTH / 2, centre + BIN_WIDTH / 2) for centre in CENTRES])
+INVERSE_Q12 = np.round(4096.0 / PROBABILITY).astype(np.int64)
 HIT_SHARE   = band(*LOWER) + band(*UPPER)
 
 
@@ -198,11 +201,17 @@ def search_sigma(converter, stimulus, offset, rng):
     return att
 
 
+def bin_counts(raw2):
+    """H(i): raw codes in the bins of 8 codes centred on raw code 128 i."""
+    raw2 = np.asarray(raw2)
+    return np.array([np.count_nonzero((raw2 >= 2 * centre - BIN_WIDTH) & (raw2 < 2 * centre + BIN_WIDTH))
+                     for centre in CENTRES], dtype=np.int64)
+
+
 def histogram(converter, stimulus, att, rng, samples=HISTOGRAM):
     counts = np.zeros(len(CENTRES), dtype=np.int64)
     for raw2 in conversions(converter, stimulus, att, samples, rng):
-        for index, centre in enumerate(CENTRES):
-            counts[index] += np.count_nonzero((raw2 >= 2 * centre - BIN_WIDTH) & (raw2 < 2 * centre + BIN_WIDTH))
+        counts += bin_counts(raw2)
     return counts
 
 
@@ -211,7 +220,7 @@ def deviations(counts, samples, offset):
     counts = np.asarray(counts, dtype=float)
     if counts.shape != PROBABILITY.shape or samples <= 0:
         raise CalibrationError(f"need {len(PROBABILITY)} counts and a positive sample count")
-    histogram_term = (counts / PROBABILITY - samples) * BIN_WIDTH / samples
+    histogram_term = (counts * INVERSE_Q12 / 4096.0 - samples) * BIN_WIDTH / samples
     offset_term = offset * BIN_WIDTH * (CENTRES - MEAN) / SIGMA ** 2
     return histogram_term - offset_term
 
@@ -254,6 +263,57 @@ def calibrate(converter, stimulus, rng, samples=HISTOGRAM):
     table = np.full(8, correction, dtype=np.int64) if failed else build_table(deviation, correction)
     sigma = stimulus.gain(att) * stimulus.sigma
     return Result(offset, att, sigma, counts, deviation, table, failed)
+
+
+# ------------------------------------------------------------------------------
+# Replay of a recorded calibration
+# ------------------------------------------------------------------------------
+
+# Engine states of the logic as recorded with each calibration conversion
+STATE_OFFSET, STATE_SEARCH, STATE_HISTOGRAM = 1, 3, 4
+
+
+def replay(states, zero, raw2):
+    """The calibration of the logic redone on its own raw codes.
+
+    states, zero and raw2 hold the engine state, the ZERO mode and the raw
+    code of every conversion of one calibration, in order.
+    """
+    states, zero, raw2 = (np.asarray(column, dtype=np.int64) for column in (states, zero, raw2))
+    if not states.shape == zero.shape == raw2.shape or states.ndim != 1:
+        raise CalibrationError("states, ZERO and raw codes must be three equal rows")
+    offset_codes = raw2[(states == STATE_OFFSET) & (zero == 1)]
+    search_codes = raw2[(states == STATE_SEARCH) & (zero == 0)]
+    histogram_codes = raw2[(states == STATE_HISTOGRAM) & (zero == 0)]
+    if len(offset_codes) != OFFSET_CONVERSIONS or len(search_codes) != sum(SEARCH_STEPS) \
+            or len(histogram_codes) != HISTOGRAM:
+        raise CalibrationError(f"a calibration of {len(offset_codes)} offset, {len(search_codes)} search and "
+                               f"{len(histogram_codes)} histogram conversions")
+
+    error = int(offset_codes.sum()) - OFFSET_ZERO_SUM
+    offset, correction = error / 64.0, offset_correction(error)
+    att, start = 0, 0
+    for step, samples in enumerate(SEARCH_STEPS):
+        trial = att | 1 << (ATT_BITS - 1 - step)
+        hits = count_hits(search_codes[start:start + samples], offset)
+        att = trial if hits <= samples * HIT_SHARE else att
+        start += samples
+    counts = bin_counts(histogram_codes)
+    deviation = deviations(counts, HISTOGRAM, offset)
+    failed = not accepted(att, deviation)
+    table = np.full(8, correction, dtype=np.int64) if failed else build_table(deviation, correction)
+    return Result(offset, att, math.nan, counts, deviation, table, failed)
+
+
+def bin_widths(converter, step=1 / 256):
+    """Input width in LSB of each histogram bin of a quiet converter, less Bw.
+
+    A uniform density puts Bw/NS of the samples in every bin of an ideal
+    converter, so this is the D(i) that the histogram should find.
+    """
+    inputs = np.arange(-600.0, 600.0, step)
+    raw2, _ = converter.quiet().convert(inputs)
+    return bin_counts(raw2) * step - BIN_WIDTH
 
 
 # ------------------------------------------------------------------------------

@@ -118,8 +118,10 @@ def test_deviation_of_a_wide_bin():
     counts = expected_counts(528)
     counts[3] *= 1.375
     deviation = calibration.deviations(counts, calibration.HISTOGRAM, 0.0)
-    assert deviation[3] == pytest.approx(3.0, abs=1e-6)
-    assert np.max(np.abs(np.delete(deviation, 3))) < 1e-6
+
+    # P^-1 is held with 12 fractional bits, as in the logic
+    assert deviation[3] == pytest.approx(3.0, abs=1e-4)
+    assert np.max(np.abs(np.delete(deviation, 3))) < 1e-4
 
 
 def test_deviations_reject_garbled_counts():

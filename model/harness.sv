@@ -4,8 +4,10 @@
 
 // Plusargs: +record=PREFIX for the files, +before=N and +after=N ramp
 // conversions for code density, +sine=N with +cycles=M for a coherent record
-// at -1 dBFS, +checks=N conversions listed with raw code and table, +restart=1
-// for a second calibration, +raw=FILE for every calibration conversion.
+// at -1 dBFS, +checks=N conversions from +check_from to +check_to (LSB)
+// listed with raw code, first three decisions and code, +restart=1 for a
+// second calibration, +calibrate=0 for none, +raw=FILE for every
+// calibration conversion.
 module harness (
   input  logic clk,
   output logic done
@@ -35,6 +37,9 @@ module harness (
   int     sine_cycles;
   int     checks;
   int     restart;
+  int     calibrate;
+  real    check_from;
+  real    check_to;
   logic [11:0] final_att;
   int     raw_file;
   int     valid_strobes;
@@ -85,7 +90,7 @@ module harness (
   // The phase after a calibration or a record
   function automatic phase_t next_phase(input phase_t from);
     if (from < BEFORE   && ramp_before > 0) return BEFORE;
-    if (from < CALIBRATE)                   return CALIBRATE;
+    if (from < CALIBRATE && calibrate != 0) return CALIBRATE;
     if (from < AFTER    && ramp_after > 0)  return AFTER;
     if (from < SINE     && sine_length > 0) return SINE;
     if (from < CHECKS   && checks > 0)      return CHECKS;
@@ -136,6 +141,9 @@ module harness (
     if (!$value$plusargs("cycles=%d", sine_cycles)) sine_cycles = 0;
     if (!$value$plusargs("checks=%d", checks)) checks = 0;
     if (!$value$plusargs("restart=%d", restart)) restart = 0;
+    if (!$value$plusargs("calibrate=%d", calibrate)) calibrate = 1;
+    check_from = setting_or("check_from", -520.0);
+    check_to   = setting_or("check_to", 520.0);
     raw_file = 0;
     if ($value$plusargs("raw=%s", raw_name)) raw_file = $fopen(raw_name, "wb");
     amplitude = FULL_SCALE_V * 10.0 ** (-1.0 / 20.0);
@@ -218,7 +226,7 @@ module harness (
               BEFORE:  vin <= ramp_input(conversion, ramp_before);
               AFTER:   vin <= ramp_input(conversion, ramp_after);
               SINE:    vin <= amplitude * $sin(2.0 * PI * sine_cycles * conversion / sine_length);
-              default: vin <= (-520.0 + 1040.0 * (conversion + 0.5) / checks) * LSB_V;
+              default: vin <= (check_from + (check_to - check_from) * (conversion + 0.5) / checks) * LSB_V;
             endcase
           end
         end

@@ -68,17 +68,19 @@ def read_figures(text):
 
 
 def run(folder, values, seed=1, before=0, after=0, sine=0, cycles=0, checks=0, restart=False, raw=False,
-        binary=BINARY, prefix="model"):
+        binary=BINARY, prefix="model", calibrate=True, check_range=(-520.0, 520.0)):
     """Runs one sequence in folder and returns the printed figures."""
     binary = Path(binary).resolve()
     if not binary.exists():
         raise ModelError(f"{binary} is not built (make model)")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    conversions = CALIBRATION_CONVERSIONS * (2 if restart else 1) + before + after + sine + checks + 64
+    conversions = CALIBRATION_CONVERSIONS * (2 if restart else 1 if calibrate else 0) \
+        + before + after + sine + checks + 64
     command = [str(binary), *plusargs(values), f"+seed={seed}", f"+record={prefix}",
                f"+before={before}", f"+after={after}", f"+sine={sine}", f"+cycles={cycles}",
-               f"+checks={checks}", f"+restart={int(restart)}",
+               f"+checks={checks}", f"+restart={int(restart)}", f"+calibrate={int(calibrate)}",
+               f"+check_from={check_range[0]}", f"+check_to={check_range[1]}",
                f"+max_cycles={conversions * CYCLES_PER_CONVERSION + 4096}"]
     if raw:
         command.append(f"+raw={prefix}_raw.bin")
@@ -87,7 +89,7 @@ def run(folder, values, seed=1, before=0, after=0, sine=0, cycles=0, checks=0, r
     if done.returncode != 0:
         raise ModelError(f"model exited with {done.returncode}: {(done.stderr or done.stdout).strip()[-300:]}")
     figures = read_figures(done.stdout)
-    for name in ("run1_cal_fail", "valid_in_calibration", "calibration_conversions"):
+    for name in ("run1_cal_fail", "valid_in_calibration", "calibration_conversions") if calibrate else ("clock_cycles",):
         if name not in figures:
             raise ModelError(f"model printed no {name}")
     return figures

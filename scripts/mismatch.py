@@ -265,26 +265,60 @@ def golden(array, offset_v, seed):
     return device, result, before, after
 
 
+# ------------------------------------------------------------------------------
+# Model of the sample
+# ------------------------------------------------------------------------------
+
+# The sample's ramp after calibration: 2^18 conversions put about 245 on every
+# code, enough to show a missing one
+MODEL_RAMP = 1 << 18
+
+
+def array_of(values):
+    """The Array of a sample from the model's DAC parameters."""
+    positive = np.array([values[f"weight_p{bit}"] for bit in BITS])
+    negative = np.array([values[f"weight_n{bit}"] for bit in BITS])
+    return Array(positive, negative, values["dac_p_farad"], values["dac_n_farad"], values["top_gain"])
+
+
+def model_values(values):
+    """Parameters of the model for one sample.
+
+    The DAC and the comparator offset and regeneration are the sample's own.
+    The calibration path keeps the typical values of the model, because the
+    search sets the sampled sigma to 256 LSB whatever the path's gain, and
+    the comparator noise is held at its specification limit, as in the
+    golden calibration.
+    """
+    from scripts import model_run
+    model = model_run.ideal_parameters()
+    model.update(values)
+    model["comparator_noise_v"] = NOISE_V
+    return model
+
+
+def model_sample(folder, values, seed):
+    from scripts import linearity, model_run
+    figures = model_run.run(folder, model_values(values), seed=seed, after=MODEL_RAMP)
+    ramp = model_run.read_ramp(Path(folder) / "model_after.hist")
+    return figures, linearity.static(ramp.counts, ramp.start, ramp.step)
+
+
 def main():
+    from scripts import linearity, model_parameters, model_run
     try:
         folder = Path(setting("SIGNOFF_DIR"))
-        header = setting("SIGNOFF_HEADER")
-        netlist = setting("SIGNOFF_NETLIST")
-        temperature = float(setting("SIGNOFF_TEMP"))
-        vdd = float(setting("SIGNOFF_VDD"))
         seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-        if not re.search(r"(?im)^\.subckt cdac\b", Path(netlist).read_text()) or \
-           not re.search(r"(?im)^\.subckt core\b", Path(netlist).read_text()):
-            raise BenchError(f"{netlist} holds no cdac or no core")
-
-        fields = {"HEADER": header, "NETLIST": netlist, "DATA": "mismatch_offset.dat", "STEP": STEP_V}
-        array = read_array(run_ngspice(write_deck(WEIGHT_DECK, folder, "mismatch_weights.sp", fields), temperature))
-        (folder / fields["DATA"]).unlink(missing_ok=True)
-        run_ngspice(write_deck(OFFSET_DECK, folder, "mismatch_offset.sp", fields), temperature)
-        decisions = [decision(run, vdd) for run in read_runs(folder / fields["DATA"])]
-        offset_v = threshold(decisions)
+        values = model_parameters.measure(folder, setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"),
+                                          float(setting("SIGNOFF_TEMP")), float(setting("SIGNOFF_VDD")),
+                                          float(setting("SIGNOFF_VDDD")), float(setting("SIGNOFF_VDDH")),
+                                          blocks=("dac", "comparator"))
+        array = array_of(values)
+        offset_v = values["comparator_offset_v"]
         device, result, before, after = golden(array, offset_v, seed)
-    except (OSError, ValueError, BenchError, calibration.CalibrationError) as error:
+        figures, model = model_sample(folder, values, seed + 1)
+    except (OSError, ValueError, KeyError, BenchError, calibration.CalibrationError, model_run.ModelError,
+            linearity.LinearityError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
 
@@ -298,10 +332,18 @@ def main():
     print(f"top_gain = {array.gain:.5f}")
 
     # Comparator
-    for index, made in enumerate(decisions, start=1):
-        print(f"decision{index}_input_mv = {made.vin * 1e3:.4f}")
     print(f"offset_mv = {offset_v * 1e3:.4f}")
     print(f"offset_lsb = {device.offset:.4f}")
+    print(f"regeneration_ps = {values['comparator_tau_s'] * 1e12:.2f}")
+
+    # Model with the RTL
+    print(f"model_att = {figures['run1_att']:.0f}")
+    print(f"model_cal_fail = {figures['run1_cal_fail']:.0f}")
+    print(f"model_sigma_lsb = {figures['sampled_sigma_lsb']:.2f}")
+    print(f"model_dnl_lsb = {model.worst_dnl:.4f}")
+    print(f"model_inl_lsb = {model.worst_inl:.4f}")
+    print(f"model_offset_lsb = {model.offset:.4f}")
+    print(f"missing_codes = {len(model.missing)}")
 
     # Golden calibration
     print(f"golden_offset_lsb = {result.offset:.4f}")

@@ -2,8 +2,9 @@
 // attenuator.sv  Attenuator and OUT node, differential charge model
 // -----------------------------------------------------------------------------
 
-// OUT follows the generator by a = S / (S + Cl), S the selected capacitance
-// and Cl the DAC or its dummy with the wiring, and decays on the bias:
+// OUT follows the generator by a = Sc / (S + Cl), Sc the coupling of the
+// selected capacitors, S the load that they and their gates add to OUT and
+// Cl the DAC or its dummy with the wiring, and decays on the bias:
 //   d += a dv, d *= exp(-dt / (R (S + Cl)))
 // Capacitance joins or leaves OUT at these events:
 //   DAC in       d = ((S + Cl - C0) d + C0 x) / (S + Cl)
@@ -26,11 +27,13 @@ module attenuator (
   import dufcal_model_pkg::*;
 
   real         capacitor [12];
+  real         coupling [12];
   real         load;
   real         dummy;
   real         bias;
   real         handback;
   real         selected;
+  real         coupled;
   real         total;
   real         decay;
   real         last_gen;
@@ -45,9 +48,18 @@ module attenuator (
     return sum;
   endfunction
 
-  initial begin
+  function automatic real coupling_of(input logic [11:0] code);
+    real sum = 0.0;
     for (int bit_index = 0; bit_index < 12; bit_index++)
+      if (code[bit_index]) sum += coupling[bit_index];
+    return sum;
+  endfunction
+
+  initial begin
+    for (int bit_index = 0; bit_index < 12; bit_index++) begin
       capacitor[bit_index] = setting($sformatf("att_farad%0d", bit_index));
+      coupling[bit_index]  = setting($sformatf("att_coupling_farad%0d", bit_index));
+    end
     load        = setting("att_load_farad");
     dummy       = setting("att_dummy_farad");
     bias        = setting("out_bias_ohm");
@@ -58,6 +70,7 @@ module attenuator (
     sample_seen = 1'b0;
     dac_on      = 1'b0;
     selected    = 0.0;
+    coupled     = 0.0;
     total       = load;
     decay       = $exp(-CLOCK_S / (bias * total));
   end
@@ -68,6 +81,7 @@ module attenuator (
       vout     = vout * (capacitance(att & att_seen) + load) / (capacitance(att) + load);
       att_seen = att;
       selected = capacitance(att);
+      coupled  = coupling_of(att);
       total    = selected + load;
       decay    = $exp(-CLOCK_S / (bias * total));
     end
@@ -82,7 +96,7 @@ module attenuator (
     end
     sample_seen = sample;
 
-    vout     = vout * decay + selected / total * (vgen - last_gen);
+    vout     = vout * decay + coupled / total * (vgen - last_gen);
     last_gen = vgen;
   end
 

@@ -25,14 +25,6 @@ SINE_CYCLES  = 8191
 SEED         = 1
 
 
-def with_dummy(values):
-    """C0 of the attenuator's charge model, from handback = g C_DAC / C0."""
-    values = dict(values)
-    dac = (values["dac_p_farad"] + values["dac_n_farad"]) / 2
-    values["att_dummy_farad"] = values["top_gain"] * dac / values["handback"]
-    return values
-
-
 def figures_of(folder, figures, prefix="model"):
     """Figures of the records that a run of the model left in folder."""
     before = model_run.read_ramp(Path(folder) / f"{prefix}_before.hist")
@@ -70,7 +62,6 @@ def main():
             folder, mismatch.setting("SIGNOFF_HEADER"), mismatch.setting("SIGNOFF_NETLIST"),
             float(mismatch.setting("SIGNOFF_TEMP")), float(mismatch.setting("SIGNOFF_VDD")),
             float(mismatch.setting("SIGNOFF_VDDD")), float(mismatch.setting("SIGNOFF_VDDH")))
-        values = with_dummy(values)
         model_parameters.write_parameters(folder / "model.params", values)
         figures = model_run.run(folder, values, seed=SEED, before=RAMP_SAMPLES, after=RAMP_SAMPLES,
                                 sine=SINE_SAMPLES, cycles=SINE_CYCLES)

@@ -43,9 +43,11 @@ def ideal_parameters():
         values[f"cal_tau{index}"] = 8e-9
     for bit in range(12):
         values[f"att_farad{bit}"] = calcodes.selected_farad(1 << bit)
+        values[f"att_coupling_farad{bit}"] = calcodes.selected_farad(1 << bit)
     values.update(att_load_farad=calcodes.CP_FARAD + calcodes.dummy_farad(), att_dummy_farad=calcodes.dummy_farad(),
                   out_bias_ohm=calcodes.BIAS_OHM, handback=calcodes.HANDBACK)
-    values.update(gng_sigma_v=0.85, gng_zero_hz=1.5e3, gng_pole1_hz=700e3, gng_pole2_hz=2.0e6)
+    values.update(gng_sigma_v=0.65, gng_zero1_hz=1.4e3, gng_zero2_hz=1.4e3, gng_pole1_hz=250e3,
+                  gng_pole2_hz=780e3, gng_pole3_hz=780e3)
     return values
 
 

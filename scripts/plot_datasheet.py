@@ -5,8 +5,8 @@
 """Plots the datasheet curves from the runs of signoff sim.
 
 The benches gng_noise, gng_loop and comparator write their curves with wrdata
-into their run folders. Run each of them first at typical, slow_hot and
-fast_cold, for example:
+into their run folders, and the model bench its records. Run each of them
+first at typical, gng_noise also at slow_hot and fast_cold, for example:
 
     signoff sim signoff/dufcal.toml gng_noise --corner typical,slow_hot,fast_cold -j 1
 
@@ -19,6 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
+from scripts import linearity, model_run, spectrum
 from scripts.waveforms import WaveformError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -115,6 +116,19 @@ def read_decisions(build, corner):
         decisions.append((label, columns["time"], columns[f"{plot}.comp_clk"],
                           columns[f"{plot}.comp_p"], columns[f"{plot}.comp_n"]))
     return decisions
+
+
+def read_model(build, corner):
+    """Static linearity before and after calibration and the sine record of the model bench."""
+    folder = run_folder(build, "model", corner)
+    try:
+        before = model_run.read_ramp(folder / "model_before.hist")
+        after = model_run.read_ramp(folder / "model_after.hist")
+        codes, cycles = model_run.read_sine(folder / "model_sine.txt")
+        return (linearity.static(before.counts, before.start, before.step),
+                linearity.static(after.counts, after.start, after.step), spectrum.coherent(codes, cycles))
+    except (model_run.ModelError, linearity.LinearityError, spectrum.SpectrumError) as error:
+        raise DataError(f"model records of {corner}: {error}")
 
 
 def unity_crossing(frequency, gain_db, phase):
@@ -215,6 +229,41 @@ def plot_decisions(pyplot, decisions, path):
     save(pyplot, figure, path)
 
 
+def plot_linearity(pyplot, before, after, corner, path):
+    figure, axes = pyplot.subplots(2, 2, figsize=(WIDTH_IN * 1.25, HEIGHT_IN * 1.2), dpi=DPI, sharex=True)
+    codes = np.arange(1, 1023)
+    transitions = np.arange(1, 1024)
+    for column, (label, result) in enumerate((("before calibration", before), ("after calibration", after))):
+        axes[0, column].plot(codes, result.dnl, color="tab:blue", linewidth=0.6)
+        axes[1, column].plot(transitions, result.inl, color="tab:red", linewidth=0.8)
+        axes[0, column].set_title(f"{label}: |DNL| {result.worst_dnl:.2f}, |INL| {result.worst_inl:.2f} LSB",
+                                  fontsize=9)
+        axes[1, column].set_xlabel("code")
+        for row in (0, 1):
+            axes[row, column].grid(True, color="0.85")
+            axes[row, column].set_ylim(-1, 1)
+    axes[0, 0].set_ylabel("DNL (LSB)")
+    axes[1, 0].set_ylabel("INL (LSB)")
+    figure.suptitle(f"Static linearity, model with block parameters at {corner}, bench model\n"
+                    "code density of 2^20 ramp samples, INL against the endpoint line", fontsize=10)
+    save(pyplot, figure, path)
+
+
+def plot_spectrum(pyplot, dynamic, corner, path):
+    figure, (axis,) = new_figure(pyplot)
+    frequency = np.arange(len(dynamic.power_db)) / (2 * (len(dynamic.power_db) - 1)) * 1e3
+    axis.plot(frequency, dynamic.power_db, color="tab:blue", linewidth=0.5)
+    axis.set_xlim(0, 500)
+    axis.set_ylim(-140, 5)
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("power (dBFS)")
+    axis.grid(True, color="0.85")
+    axis.set_title(f"Output spectrum after calibration, model with block parameters at {corner}\n"
+                   f"-1 dBFS at 499.94 kHz, 2^14 samples, SNDR {dynamic.sndr_db:.1f} dB, "
+                   f"SFDR {dynamic.sfdr_db:.1f} dB", fontsize=10)
+    save(pyplot, figure, path)
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -230,6 +279,7 @@ def main(argv=None):
         noise = {corner: read_noise(args.build, corner) for corner in NOISE_CORNERS}
         frequency, loops = read_loops(args.build, CORNER)
         decisions = read_decisions(args.build, CORNER)
+        before, after, dynamic = read_model(args.build, CORNER)
     except (OSError, DataError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
@@ -247,6 +297,8 @@ def main(argv=None):
     plot_noise(pyplot, noise, args.out / "gng_noise_density.png")
     plot_loops(pyplot, frequency, loops, args.out / "gng_loop_gain.png")
     plot_decisions(pyplot, decisions, args.out / "comparator_decision.png")
+    plot_linearity(pyplot, before, after, CORNER, args.out / "model_linearity.png")
+    plot_spectrum(pyplot, dynamic, CORNER, args.out / "model_spectrum.png")
     return 0
 
 

@@ -743,3 +743,61 @@ charge of both top plates found it at once.
 Direct Newton iterations never converged on the offset deck, so each
 operating point spent 100 iterations before gmin stepping. The deck sets
 noopiter, which saves about 13% of its run time.
+
+8 Calibration engine and model
+==============================
+
+8.1 Noise streams that did not advance
+--------------------------------------
+
+The first calibration of the model ended with every ATT bit set and CAL_FAIL
+high, with a sampled sigma of 0 LSB. The generator's noise stream was passed
+by reference into a Gaussian draw that called the uniform draw in turn, and
+Verilator did not write the stream back from a call inside an expression,
+so every draw returned the same value. The generator's filter chain, kept in
+an array passed the same way, lost its state, and a later run reached a
+sampled sigma of 13 LSB instead of 256 LSB. Each stream now lives in a module
+of its own (model/noise_source.sv) whose functions update it in place, and
+the chain lives in the generator's own variables. The same build had stopped
+on a comment that began with the simulator's name, which it read as a
+directive; the make rule now prints the log of a failed build.
+
+8.2 Run time of a calibration
+-----------------------------
+
+A calibration takes 5,574,690 conversions, 89.2 million clock cycles. The
+first model ran it in 59 s. Most of the time went to the scheduler of timed
+processes and to the reference counts of the class handles that held the
+noise streams. The harness became a clocked state machine without timing
+controls, the streams became modules and the build uses -O3 with fast
+handling of unknowns, which brought a calibration with its records to about
+30 s (bench logic, model without block simulations).
+
+8.3 Generator spectrum with one zero and two poles
+--------------------------------------------------
+
+A first fit of the generator's .noise density to one zero and two poles left
+an rms error of 5.5 dB to 5.9 dB and put both poles at the same frequency
+(197 kHz at typical). The density rises by 40 dB a decade below its peak,
+because each of the two AC-coupled stages has its own zero, and falls by
+more than 40 dB a decade above 1 MHz. The model now has two zeros and three
+poles, and the fit error at typical is 2.3 dB.
+
+8.4 Attenuator gain from the load of OUT
+----------------------------------------
+
+The first parameter of each ATT bit was the rise of the OUT capacitance with
+that bit selected, which includes the selected gate and reads the coupling
+about 5% high (6.02 pF against 5.74 pF for ATT11 at typical). The model now
+takes the coupling capacitance for the numerator of the gain and the load for
+its denominator.
+
+8.5 A broken converter stopped the model bench
+----------------------------------------------
+
+With the redundant capacitor given the weight of its neighbour, the ramp
+after calibration never reached code 1023, and the linearity code raised an
+error, so the bench crashed instead of failing its row. A code that the ramp
+never reaches now counts as missing with a DNL of -1 LSB, and the same fault
+gives a DNL of 7.3 LSB and 196 missing codes at typical (model with ideal
+parameters and that weight).

@@ -81,7 +81,7 @@ FIT_BAND_HZ      = (100.0, 20e6)
 # weights, the drawn MIM capacitance of the netlist for the ATT bits.
 RANGES = {
     "temperature_k":        (200.0,     420.0),
-    "weight":               (0.8,       1.2),        # share
+    "weight":               (0.25,      4.0),        # share, wide enough for a drawn size gone wrong
     "dac_farad":            (1.8e-12,   2.8e-12),
     "top_gain":             (0.85,      1.0),
     "comparator_offset_v":  (-0.06,     0.06),

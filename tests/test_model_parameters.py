@@ -47,7 +47,7 @@ def test_garbled_parameter_file_fails(tmp_path):
 
 
 def test_value_outside_its_range_fails():
-    for name, value in (("top_gain", 1.2), ("out_bias_ohm", 1e5), ("weight_n9", 256.0),
+    for name, value in (("top_gain", 1.2), ("out_bias_ohm", 1e5), ("weight_n9", 640.0), ("weight_p8", -1.0),
                         ("att_farad11", 0.5 * parameters.selected_farad(0x800)), ("comparator_delay_s", math.nan)):
         values = plausible()
         values[name] = value

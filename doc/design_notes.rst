@@ -801,3 +801,14 @@ error, so the bench crashed instead of failing its row. A code that the ramp
 never reaches now counts as missing with a DNL of -1 LSB, and the same fault
 gives a DNL of 7.3 LSB and 196 missing codes at typical (model with ideal
 parameters and that weight).
+
+8.6 A wrong capacitor stopped the parameter step
+------------------------------------------------
+
+The planted fault that draws the redundant capacitor with the size of its
+64-unit neighbour first stopped the model bench at slow_hot, because the
+parameter step held every DAC weight within 20% of its nominal value and
+refused 62.1 units. A weight far from its size is a design error that the
+model must show, not a garbled measurement, so the check now only refuses
+weights beyond a factor of 4. The fault then fails row dnl at 6.82 LSB and
+row sndr at 26.8 dB (model bench at slow_hot, scratch copy with the patch).

@@ -73,7 +73,7 @@ top: rtl gds
 	signoff sim $(CONFIG) top --corner typical
 
 # One bench at one corner: make bench BENCH=comparator CORNER=slow_cold
-bench: rtl gds
+bench: rtl model gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Calibration sampling path at slow_hot, with the check of the sampled
@@ -113,13 +113,13 @@ pytest:
 # Every configuration in signoff/, the macro and the drawn core side by side
 signoff: signoff-macro signoff-core
 
-signoff-macro: rtl gds
+signoff-macro: rtl model gds
 	signoff run $(CONFIG)
 
 signoff-core: gds
 	signoff run $(CORE)
 
-test: rtl gds pytest
+test: rtl model gds pytest
 	$(MAKE) -j2 signoff-macro signoff-core
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -326,5 +326,182 @@ fast_cold  0.46 ns          0.974        0.196 mV rms
 8 Converter
 ===========
 
-The figures of the whole converter are given in the results table of the
-README, which names the sign-off run that made them.
+The converter's figures after calibration come from the real-number model,
+which runs the unchanged RTL of the logic under Verilator with the block
+parameters of its corner. The model bench simulates the leaf blocks at the
+corner in ngspice for those parameters (DAC weights and top-plate gain from
+an AC run, comparator offset and regeneration from two decisions of the
+extracted core, comparator noise from .noise, sampler and calibration-gate
+settling, attenuator capacitances, OUT load and bias, generator noise
+density), then records a ramp before calibration, runs the start-up
+calibration and records a ramp and a sine after it. The ramps have 2\ :sup:`20`
+samples over 1072 LSB, about 980 a code, so the code density has about
+0.03 LSB rms of its own error a code. The sine is -1 dBFS at 499.94 kHz,
+8191 cycles in 2\ :sup:`14` samples, coherent with a rectangular window. The
+figures below come from ``signoff run signoff/dufcal.toml`` at commit
+0baf4b7 on 2026-12-20 (model fed by schematic blocks and the extracted core).
+
+=========  ========  ========  ========  ==========  ===========  ===========
+Corner     SNDR      SFDR      \|DNL\|   \|INL\|     Offset       \|DNL\|
+           (dB)      (dB)      (LSB)     (LSB)       before,      before
+           ≥ 54                ≤ 0.9     stretch ≤ 1 after (LSB)  (LSB)
+=========  ========  ========  ========  ==========  ===========  ===========
+typical    60.00     85.8      0.045     0.042       0.50, 0.00   0.10
+slow_hot   59.36     74.7      0.272     0.214       0.51, 0.25   0.24
+slow_cold  60.35     83.7      0.267     0.149       0.51, 0.00   0.22
+fast_hot   58.74     75.4      0.261     0.329       0.64, -0.10  0.33
+fast_cold  60.08     85.9      0.256     0.174       0.62, 0.13   0.29
+=========  ========  ========  ========  ==========  ===========  ===========
+
+The offset is the mean error of the transition levels with the gain left in.
+Before calibration it carries the half LSB that the raw code lies from the
+ideal transfer, which the offset step adds back. The INL is taken against
+the line through the first and last transitions.
+
+.. image:: figures/model_linearity.png
+
+.. image:: figures/model_spectrum.png
+
+No code is missing after calibration in any of 40 mismatch samples at
+slow_hot. Each sample takes its DAC weights and its comparator offset and
+regeneration from the schematic decks of that sample, and the model
+calibrates it with the unchanged RTL. The comparator noise is held at its
+limit of 0.6 mV in these samples, and the calibration path keeps typical
+values, because the search sets the sampled sigma to 256 LSB whatever the
+path's gain. The golden calibration in numpy runs beside it on the same
+weights as a cross-check (mismatch bench, same run).
+
+=====================================  ================  ================
+Figure over 40 samples at slow_hot     Model with RTL    Golden model
+=====================================  ================  ================
+Missing codes after calibration        0 in every one    0 in every one
+Worst \|DNL\| after calibration        0.382 LSB         0.469 LSB
+Comparator offset                      -15.3 mV to 13.2 mV, 6.59 mV rms
+Final ATT code                         2841 to 3136
+=====================================  ================  ================
+
+The model and the transistors agree on the seven top-bit transition levels.
+On the transistors each level is found from two decisions of the sampler,
+the DAC and the extracted core, driven with the logic's control sequence
+and the trial pattern of its boundary. The model is fed from the same decks
+at the same corner, and its levels come from a ramp of 1/64 LSB a
+conversion with the comparator quiet (agreement bench, same run).
+
+=========  ====================  ==============
+Corner     Largest difference    At boundary
+           (limit 0.5 LSB)
+=========  ====================  ==============
+typical    0.139 LSB             3
+slow_hot   0.318 LSB             7
+slow_cold  0.215 LSB             7
+fast_hot   0.082 LSB             7
+fast_cold  0.084 LSB             7
+=========  ====================  ==============
+
+9 Calibration
+=============
+
+A rising edge of CAL_START, synchronised over three clock cycles, starts the
+sequence below, which runs at the conversion rate. VALID stays low and CODE
+holds its last value until CAL_DONE rises, and a conversion of VIN under way
+when the engine starts ends without VALID.
+
+==========  ============================  =================================================
+Step        Conversions                   Action
+==========  ============================  =================================================
+Offset      32                            ZERO mode, generator on. The raw codes are summed
+                                          into the offset O with 1/64 LSB of resolution.
+Settle      4096                          Generator and coupling networks settle, ATT11 set.
+Sigma       9 × 2\ :sup:`16` +             Successive approximation over ATT, MSB first.
+            3 × 2\ :sup:`18`               Hits of the offset-corrected code in 27 to 91 and
+                                          965 to 1029 LSB against floor(N·0.0374724).
+Histogram   2\ :sup:`22`                   Counts H(i) in bins of 8 codes centred on raw code
+                                          128 i, i = 1 to 7.
+Correct     23 clock cycles a bin          D(i) = [H(i)·P\ :sup:`-1`\ (i) - NS]·Bw/NS
+                                          - O·Bw·(128 i - 528)/256², P\ :sup:`-1` from a ROM
+                                          of 12 fractional bits, by shift and add.
+Check                                     The table is kept if ATT ended inside its range
+                                          and every \|D(i)\| is at most 16 LSB.
+Done                                      Generator off, ATT cleared, CAL_DONE high, engine
+                                          clock stopped by the kit's latch clock gate.
+==========  ============================  =================================================
+
+Each D(i) is rounded to half an LSB, and the table T2 is the running sum of
+those steps from the mid-scale boundary, less the rounded offset. A rejected
+table keeps the offset correction alone and sets CAL_FAIL with CAL_DONE. The
+whole sequence takes 5,574,688 conversions, 5.57 s at 1 MS/s. CAL_START may
+be raised again after CAL_DONE, and the sequence runs anew.
+
+The search ends with the sampled sigma 0.18% to 0.37% above 256 LSB at four
+corners and 0.86% above it at slow_cold, against the 0.4% of one standard
+deviation that the DNL budget assumes (model bench, same run, one seed a
+corner). At slow_cold the search ends at ATT code 4072, 23 codes from the
+end of its range, where the generator is quietest.
+
+10 Supply current and power
+===========================
+
+The supply currents below come from the whole-circuit run at typical (top,
+extracted core), in conversion with the generator off, and the logic power
+from the routed logic.
+
+=========================  ===================  ===============================================
+Supply                     Figure               Source
+=========================  ===================  ===============================================
+VDDA                       8.47 µA              top at typical, limit 45 µA
+VREFP                      3.91 µA              top at typical, reference charge
+VDDH, generator off        0.38 nA              top at typical
+VDDH, generator on         116 µA to 606 µA     gng_startup, schematic, over the corners
+VDDD, logic                204 µW               flow, routed logic at the typical Liberty corner
+=========================  ===================  ===============================================
+
+The logic power is an OpenSTA estimate on the routed logic with the engine
+clock stopped. The clock tree takes 116 µW of it, because the tree builder
+balanced the running branch against the gated engine tree with delay
+buffers. Registers on the running clock are set to 0.1 transitions a cycle.
+
+11 Input drive
+==============
+
+Each side of the input is sampled onto its DAC half for 125 ns, and the
+bottom plates start every sampling from the mid pattern. A full-scale input
+settles to half an LSB in ln(1024) time constants, so the time constant of
+source and switch together must stay within 18 ns. From the sampler's
+settling at each corner (model bench, 1 kΩ source), the largest source
+resistance a side for half-LSB settling is given below.
+
+=========  ==============  ===============  ===========================
+Corner     DAC half        Switch           Largest source resistance
+=========  ==============  ===============  ===========================
+typical    2.27 pF         0.98 kΩ          6.96 kΩ
+slow_hot   2.50 pF         2.24 kΩ          4.98 kΩ
+slow_cold  2.50 pF         2.32 kΩ          4.91 kΩ
+fast_hot   2.05 pF         0.91 kΩ          7.91 kΩ
+fast_cold  2.04 pF         0.59 kΩ          8.23 kΩ
+=========  ==============  ===============  ===========================
+
+A source of at most 4.9 kΩ a side therefore settles at every corner.
+
+12 Logic
+========
+
+The logic is one synthesised block on VDDD, run through the kit's stock
+OpenROAD flow by flow/run.sh at the slow (1.08 V, 125 °C) and fast (1.32 V,
+-40 °C) corners, each timed alone with a 5% derate. The constraints are in
+flow/dufcal_logic.sdc. A comparator decision arrives at most 43.25 ns after
+the rising edge, and every output to the analog blocks settles within
+6.25 ns of its launching edge.
+
+========================  ==============================
+Figure                    Routed logic
+========================  ==============================
+Cells                     5792, of them 558 flip-flops
+Flip-flops behind the     508
+engine clock gate
+Worst setup slack         3.93 ns (slow)
+Worst hold slack          0.142 ns (fast)
+Routing violations        0
+========================  ==============================
+
+The slack figures come from a run of flow/run.sh on the final RTL
+(2026-12-20).

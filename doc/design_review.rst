@@ -46,15 +46,17 @@ The findings below were fixed in the plan before the blocks were drawn up.
      - Half-LSB raw code built in the logic and the core. The pytests of the
        golden calibration (tests/test_calibration.py) pass, and row
        golden_missing_codes is met on 40 samples at slow_hot (golden model on
-       schematic mismatch decks). The model and its rows are not built yet.
+       schematic mismatch decks). Rows dnl (0.272 LSB at worst, slow_hot) and
+       missing_codes (none in 40 samples) are met by the model with the RTL
+       (signoff run at 0baf4b7).
    * - R2
      - The P\ :sup:`-1` ROM was fixed at a mean of 528 while the noise mean is
        528 + O, which moves D(i) by 0.24 LSB at boundary 128 for O = 5 LSB.
      - serious
      - D(i) gets the term -O·Bw·(128i - 528)/256².
      - pytest with offsets of -6, 0 and +6 LSB on an ideal converter.
-     - Golden calibration built and its pytest passes. The correction step of
-       the logic is not built yet.
+     - Built in the logic and the golden calibration. The logic bench holds
+       offsets of -6 and +6 LSB to a table of steps that are all zero.
    * - R3
      - Counting and sigma error at a bin width of 16 codes reached 0.44 LSB at
        three standard deviations.
@@ -65,15 +67,17 @@ The findings below were fixed in the plan before the blocks were drawn up.
        (make calibration-spread).
      - Spread over 100 seeds (golden model): 3 sigma of D at the outer
        boundary 0.262 LSB, sigma error 0.447% rms. Both sit at or just above
-       the plan's figures. The model is not built yet.
+       the plan's figures. The model bench prints the final sigma error:
+       0.18% to 0.37% at four corners and 0.86% at slow_cold, one seed a
+       corner.
    * - R4
      - The table formula had the wrong sign above mid-scale and doubled a
        3 LSB MSB error to 6 LSB.
      - moderate
      - T2[k] - T2[k-1] = D(k), referred to the mid-scale boundary.
      - pytest of an injected +3 LSB MSB error.
-     - Golden calibration built and its pytest passes. The correction step of
-       the logic is not built yet.
+     - Built in the logic. The logic bench recovers injected segment shifts
+       of the top three capacitors within one half-LSB step.
    * - R5
      - The DAC's end state, which carries the comparator offset, was handed
        back to the 1 MΩ OUT node every calibration cycle and shifted the noise
@@ -83,8 +87,8 @@ The findings below were fixed in the plan before the blocks were drawn up.
        sides in every mode.
      - calpath prints the mean of the sampled codes and the charge handed
        back to OUT (-0.18 LSB at slow_hot, -2.75 LSB at fast_hot). The top
-       bench runs zero-mode conversions through the mid pattern. The model's
-       charge sharing is not built yet.
+       bench runs zero-mode conversions through the mid pattern. The model
+       hands the DAC's state back to OUT at every calibration sampling.
      - Built in the logic and the core. The release edge of the drivers can
        move the hand-back (design notes 5.2), listed in signoff/pending.
    * - R6
@@ -102,8 +106,8 @@ The findings below were fixed in the plan before the blocks were drawn up.
        would read as rail faults.
      - moderate
      - VALID only for conversions of VIN, CODE held otherwise.
-     - Row valid_in_calibration of the top bench. The logic bench case is not
-       built yet.
+     - Row valid_in_calibration of the top bench, and every case of the
+       logic bench counts VALID from CAL_START to CAL_DONE.
      - Built in the logic.
    * - R8
      - A failed calibration was still marked done, leaving about 112 missing
@@ -113,8 +117,8 @@ The findings below were fixed in the plan before the blocks were drawn up.
        \|D(i)\| is at most 16 LSB. Otherwise T2 keeps the offset correction
        alone and CAL_FAIL is set.
      - Logic bench case with the noise input stuck.
-     - Check step built. The sigma search is not built, so every calibration
-       ends with CAL_FAIL. The logic bench is not built yet. The golden
+     - Built. The logic bench case with the noise input stuck ends with ATT
+       at 4095, CAL_FAIL high and the offset correction alone. The golden
        calibration showed that \|D(i)\| cannot exceed Bw/2 = 4 LSB with bins
        of 8 codes, so the 16 LSB limit never trips and only the ATT range
        catches a failed calibration. Its pytest is kept as a listed miss.
@@ -176,9 +180,10 @@ where it held.
      - Longer-channel devices of lower threshold in every calibration-path
        gate, checked across the OUT range at slow_cold.
      - Gate on-resistance sweep over 0 V to VDDA at every corner, worst
-       4.18 kΩ at 0.62 V at slow_cold (design notes 4.2). The model's
-       voltage-dependent settling is not built yet.
-     - Circuit fixed. Model not built yet.
+       4.18 kΩ at 0.62 V at slow_cold (design notes 4.2). The model takes the
+       settling of the calibration path at five OUT levels from the corner
+       (9.7 ns at 0.6 V at slow_cold) and settles each side at its level.
+     - Fixed.
    * - C3
      - No whole-circuit run passes a signal through the calibration path, so
        ATT wired in reverse order in the top netlist would pass every bench.
@@ -216,8 +221,8 @@ where it held.
        benches simulate its extracted netlist, and a missing GDS fails them.
        signoff/dufcal_core.toml holds row comparator_resolve on it with DRC
        and LVS.
-     - Fixed for the built benches. The model and the agreement bench are not
-       built yet.
+     - Fixed. The model and agreement benches take the comparator from the
+       extracted core too.
 
 4 Review of the first cut
 =========================

@@ -3,7 +3,10 @@
 # logic_bench.py  Self-checking bench of the logic around the model
 # ------------------------------------------------------------------------------
 
+import concurrent.futures
+import contextlib
 import dataclasses
+import io
 import os
 import sys
 from pathlib import Path
@@ -14,6 +17,9 @@ from scripts import calibration, model_run
 
 NOISE_V = 0.4e-3
 CHECKS  = 600
+
+# Cases run side by side, each in a folder of its own
+WORKERS = 3
 
 
 @dataclasses.dataclass
@@ -128,12 +134,24 @@ def run_case(case, folder):
     return failures
 
 
+def run_logged(case, folder):
+    """A case's failures and the lines that it printed."""
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        failures = run_case(case, Path(folder) / case.name)
+    return failures, printed.getvalue()
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/logic_bench"))
     failures = []
     try:
-        for case in CASES:
-            failures += run_case(case, folder)
+        with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
+            runs = [pool.submit(run_logged, case, folder) for case in CASES]
+            for run in runs:
+                found, printed = run.result()
+                print(printed, end="")
+                failures += found
     except (OSError, model_run.ModelError, calibration.CalibrationError) as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1

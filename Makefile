@@ -16,7 +16,7 @@ CALMODE := benches/cosim/dufcal_calmode_cosim.sv
 MODEL_SV := model/dufcal_model_pkg.sv model/noise_source.sv model/generator.sv model/attenuator.sv model/sampler.sv \
             model/cdac.sv model/comparator.sv model/dufcal_model.sv model/harness.sv
 
-.PHONY: all rtl model gds layout-figure top bench calpath caltransfer crossed calibration-spread pytest
+.PHONY: all rtl model gds layout-figure figures top bench calpath caltransfer crossed calibration-spread pytest
 .PHONY: signoff signoff-macro signoff-core test clean
 
 all: rtl model gds
@@ -63,6 +63,10 @@ build/gds/core.gds: layout/core.py
 # Layout plot for the documents, written only on request
 layout-figure: build/gds/core.gds
 	$(KLAYOUT_PYTHON) layout/render.py $< doc/figures/core_layout.png
+
+# Datasheet curves from the runs in build/signoff, written only on request
+figures:
+	$(PYTHON) -m scripts.plot_datasheet
 
 # ------------------------------------------------------------------------------
 # Benches

@@ -182,6 +182,8 @@ least 1.08 times 4 sigma of the noise current of its load at every corner
 (gng_drive, an estimate from .noise, schematic). The in-band density falls
 by about 6 dB from 100 kHz to 500 kHz.
 
+.. image:: figures/gng_noise_density.png
+
 5.2 Loop stability
 ------------------
 
@@ -191,6 +193,8 @@ with the servos opened at AC. The servo loops are opened in turn with every
 other loop closed. The margins below come from the schematic, testbench
 gng_loop at each corner. The figure of each stage is the lower of its two
 loops, held to the limit of 45°.
+
+.. image:: figures/gng_loop_gain.png
 
 =========  ============  ============  ============
 Corner     Stage 1       Stage 2       Servos
@@ -300,6 +304,8 @@ slow_cold  4.79 ns
 fast_hot   2.62 ns
 fast_cold  2.09 ns
 =========  ===================
+
+.. image:: figures/comparator_decision.png
 
 7.2 Input-referred noise
 ------------------------
@@ -503,5 +509,6 @@ Worst hold slack          0.142 ns (fast)
 Routing violations        0
 ========================  ==============================
 
-The slack figures come from a run of flow/run.sh on the final RTL
-(2026-12-20).
+The figures come from ``signoff sim signoff/dufcal.toml flow`` at commit
+9a541f0 on 2026-12-20, which runs flow/run.sh on the routed logic. The same
+run gives the logic power of section 10.

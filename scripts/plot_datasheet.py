@@ -10,7 +10,8 @@ first at typical, gng_noise also at slow_hot and fast_cold, for example:
 
     signoff sim signoff/dufcal.toml gng_noise --corner typical,slow_hot,fast_cold -j 1
 
-then, from the project's root, python3 -m scripts.plot_datasheet.
+then, from the project's root, python3 -m scripts.plot_datasheet. The
+folders of a whole ``signoff run signoff/dufcal.toml`` are taken first.
 """
 
 import argparse
@@ -54,7 +55,9 @@ class DataError(Exception):
 # ------------------------------------------------------------------------------
 
 def run_folder(build, bench, corner):
-    return build / f"dufcal.sim.{bench}" / "spec" / bench / corner
+    """The bench's folder of a whole signoff run if there is one, else that of signoff sim."""
+    whole = build / "dufcal" / "spec" / bench / corner
+    return whole if whole.is_dir() else build / f"dufcal.sim.{bench}" / "spec" / bench / corner
 
 
 def read_columns(path, names):
@@ -224,7 +227,7 @@ def plot_decisions(pyplot, decisions, path):
     axes[0].legend(fontsize=7, loc="center left")
     axes[-1].set_xlabel("time (ns)")
     axes[-1].set_xlim(DECISION_WINDOW[0] * 1e9, DECISION_WINDOW[1] * 1e9)
-    axes[0].set_title("Comparator decision at 0.8 mV from the DAC, schematic\n"
+    axes[0].set_title("Comparator decision at 0.8 mV from the DAC, extracted core\n"
                       "bench comparator at typical", fontsize=10)
     save(pyplot, figure, path)
 

@@ -35,49 +35,63 @@ The table gives every row of the specification with its worst figure over
 the five corners (typical, slow_hot, slow_cold, fast_hot, fast_cold), or the
 corner that the row names. The comparator core is drawn, and every bench
 that holds it simulates its extracted netlist. The other blocks are
-schematics with estimated wire loads. The figures come from `signoff sim`
-runs of each bench at each corner and `signoff run signoff/dufcal_core.toml`
-on 2026-12-20, during the design of the blocks that they name. The
-calibration-path figures are in the datasheet, section 6.
+schematics with estimated wire loads. The converter's figures after
+calibration come from the real-number model, which runs the RTL of the
+logic under Verilator with block parameters simulated at the same corner.
+The figures come from `signoff run signoff/dufcal.toml` at commit 0baf4b7
+and `signoff sim signoff/dufcal.toml flow` at commit 9a541f0, both on
+2026-12-20, and the comparator resolution from `signoff run
+signoff/dufcal_core.toml`. The datasheet gives each corner.
 
 | Row | Limit | Figure | Worst corner | Source | State |
 |---|---|---|---|---|---|
+| sndr, -1 dBFS at 499.94 kHz | at least 54 dB | 58.74 dB | fast_hot | model bench, model fed by schematic blocks and extracted core | met |
+| dnl after calibration | at most 0.9 LSB | 0.272 LSB | slow_hot | model bench | met |
+| inl after calibration (stretch) | at most 1 LSB | 0.329 LSB | fast_hot | model bench | met |
+| offset before, after calibration | printed | 0.64 LSB, 0.25 LSB | fast_hot, slow_hot | model bench | printed |
+| dnl before calibration | printed | 0.33 LSB | fast_hot | model bench | printed |
+| missing_codes, 40 samples at slow_hot | 0 | 0 in every sample | slow_hot | mismatch bench, model with RTL fed by schematic decks of each sample | met |
+| agreement, top-bit levels | at most 0.5 LSB | 0.318 LSB | slow_hot | agreement bench, extracted core against the model | met |
 | function_typical, code error | at most 2 LSB | 0 LSB | typical | top, extracted core | met |
-| function, code error | at most 2 LSB | 1 LSB | fast_hot, slow_hot | top, extracted core at typical, slow_cold and fast_hot, schematic core at slow_hot and fast_cold | met |
-| idda, VDDA in conversion, generator off | at most 45 uA at typical | 8.46 uA | typical | top, extracted core | met |
+| function, code error | at most 2 LSB | 1 LSB | fast_hot, slow_hot | top, extracted core | met |
+| idda, VDDA in conversion, generator off | at most 45 uA at typical | 8.47 uA | typical | top, extracted core | met |
 | comparator_resolve, 0.8 mV | at most 12 ns | 5.11 ns | slow_hot | comparator, extracted core | met |
 | comparator_noise | at most 0.6 mV | 0.340 mV | fast_hot | comparator_noise, .noise estimate, extracted core | met |
 | gng_noise, 1 kHz to 500 kHz | 0.5 to 0.8 V rms | 0.530 to 0.654 V | fast_cold, slow_hot | gng_noise, .noise, schematic | met |
 | gng_stability_1 | at least 45 deg | 78.7 deg | fast_cold | gng_loop, schematic | met |
 | gng_stability_2 | at least 45 deg | 78.5 deg | slow_cold | gng_loop, schematic | met |
 | gng_startup | at most 10 us | 3.50 us | slow_cold | gng_startup, schematic | met |
+| logic_bench | 0 failures | 0 of 46 checks in 5 cases | RTL | logic, model with the RTL under Verilator | met |
 | logic_reset | 0 unknown outputs | 0 | RTL | logic, Icarus | met |
-| missing_codes (40 samples, slow_hot) | 0 | golden calibration: 0 | slow_hot | mismatch bench, golden model on schematic decks | model not built, pending |
-| sndr, dnl, inl, offsets (model) | 54 dB, 0.9 LSB | none | | model not built | pending |
-| agreement | at most 0.5 LSB | none | | agreement bench not built | pending |
-| logic_bench | 0 failures | none | | logic bench not built | pending |
-| setup_slack, hold_slack, route_violations, logic_power | 0 ns, 0 | none | | flow not built | pending |
+| setup_slack, 5% derate | at least 0 ns | 3.93 ns | slow | flow, routed logic | met |
+| hold_slack, 5% derate | at least 0 ns | 0.142 ns | fast | flow, routed logic | met |
+| route_violations | 0 | 0 | | flow, routed logic | met |
+| logic_power (stretch) | printed | 204 uW | typical | flow, OpenSTA estimate with stated activity | printed |
 
 The project adds rows of its own from the design reviews, all met in the
-same runs: the order of SAMPLE and DRV_EN (at least 31.2 ns against 15 ns
+same run: the order of SAMPLE and DRV_EN (at least 31.2 ns against 15 ns
 each way), no VALID after CAL_START, OUT held at VCM (0.600 V to 0.607 V)
 with at most 0.28 LSB of offset over 40 samples at fast_hot, the reach of the
 attenuator (at least 107 codes to spare), its linearity over the
 generator's swing (within 0.50%), the generator's swing with mismatch
 (0.057 V of margin at slow_hot), its output drive (1.08 times 4 sigma),
-servo margin (64.0 degrees) and settling (2.05 ms), and the golden
-calibration on the mismatch samples (no missing code, DNL 0.50 LSB). A
-known signal through generator, attenuator and converter in calibration
-mode follows the attenuator gains within 4.64% and converts within 1.69 LSB
-of OUT (rows cal_path_gain and cal_path_codes, calcodes at typical,
-extracted core, `signoff sim` on 2026-12-20).
+servo margin (64.0 degrees) and settling (2.05 ms), the calibration path
+with a known signal (4.64% and 1.69 LSB, calcodes at typical, extracted
+core), and the golden calibration on the mismatch samples (no missing code,
+DNL 0.469 LSB). The three planted faults of signoff/dufcal.toml are caught:
+the redundant capacitor drawn with its neighbour's size fails dnl (6.64 to
+7.27 LSB), a correction added with the wrong sign fails logic_bench, and a
+tenth of the generator's Miller capacitor fails gng_stability_1. The planted
+finger fault of the core fails LVS in signoff/dufcal_core.toml.
 
 ## 3 Use
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command, already installed and tested), ngspice 45 with d_cosim and the
-Icarus Verilog library, Icarus Verilog, Magic, Netgen, KLayout with its
-Python module, GNU make, Python 3 and the IHP SG13G2 PDK under `PDK_ROOT`.
+Icarus Verilog library, Icarus Verilog, Verilator 5, Yosys with read_slang,
+OpenROAD with the stock OpenROAD flow under `FLOW_HOME`, Magic, Netgen,
+KLayout with its Python module, GNU make, Python 3 and the IHP SG13G2 PDK
+under `PDK_ROOT`. The datasheet's curves also need matplotlib.
 Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failed item stands in signoff/pending, which
 lists what is not met or not built yet.
@@ -98,6 +112,7 @@ python3 -m pip install numpy scipy pytest && make test
 | Target | Action |
 |---|---|
 | `make rtl` | compiles the logic for the d_cosim models of the benches |
+| `make model` | builds the real-number model with the logic under Verilator (build/model/Vharness) |
 | `make gds` | draws the core into build/gds/core.gds |
 | `make top` | whole circuit at typical |
 | `make bench BENCH=name CORNER=corner` | one bench at one corner |
@@ -109,25 +124,28 @@ python3 -m pip install numpy scipy pytest && make test
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI |
 | `make calibration-spread` | spread of D(i) of the golden calibration over 100 seeds, outside CI |
 | `make layout-figure` | PNG of the core layout for the datasheet |
+| `make figures` | the datasheet's curves from the runs in build/signoff, with matplotlib |
 
 ## 4 State of the design
 
-Every analog block is built on transistors, the comparator core is drawn
-and extracted, and the whole circuit converts with its logic at every
-corner. The logic runs the conversion sequence, the raw code in half LSBs,
-the output table and the offset step of calibration. The golden calibration
-(scripts/calibration.py) runs the whole algorithm in numpy on the DAC
-weights and comparator offset of every mismatch sample. The sigma search,
-the histogram and the correction of the logic, the real-number model, the
-agreement and logic benches and the OpenROAD flow are not built yet, so a
-calibration of the macro ends with CAL_FAIL high and the table holds the
-offset correction alone. Each of them stands in signoff/pending, which CI
-prints, with the rows that they bear and the misses found on the way.
+Every block of the specification is built. The analog blocks are on
+transistors, the comparator core is drawn and extracted, and the whole
+circuit converts with its logic at every corner. The logic runs the
+conversion sequence and the whole start-up calibration (offset, sigma
+search, histogram, correction and check), and stops the engine's clock with
+the kit's latch clock gate once calibration is done. The model runs that
+logic unchanged with real-number models of the analog blocks, whose
+parameters come from block simulations at the same corner, and every row of
+the specification is met. signoff/pending, which CI prints, lists the misses
+and finds that remain: the check of the table that cannot trip with bins of
+8 codes, the unresolved nominal decision of the mismatch offset deck, the
+unchecked gating of COMP_CLK and the OUT offset at one crossed corner.
 
 ## 5 Documents
 
-The datasheet (doc/datasheet.rst) gives the pins, conditions, timing and the
-block curves. The reviews of the plan and of the first cut, with the test or
+The datasheet (doc/datasheet.rst) gives the pins, conditions, timing, the
+block curves, the converter's figures, the calibration sequence, power,
+input drive and the logic. The reviews of the plan and of the first cut, with the test or
 run that covers each finding, are in doc/design_review.rst, and the failures
 met during design with their fixes are in doc/design_notes.rst. The golden
 calibration and the mismatch bench are described in doc/calibration_notes.rst

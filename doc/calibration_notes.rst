@@ -71,6 +71,14 @@ Gaussian of mean 528 and sigma 256::
    P(i) = Phi((128 i + 4 - 528) / 256) - Phi((128 i - 4 - 528) / 256)
    D(i) = [H(i) / P(i) - NS] Bw / NS - O Bw (128 i - 528) / 256^2
 
+The logic holds 1/P(i) rounded to 12 fractional bits (329204 to 1113574 for
+2^12 / P), and the golden model uses the same rounded words, so that both
+round D(i) on the same number. The logic forms H(i) / P(i) by shift and add
+over the 21 bits of the word, and the offset term as -25 O for i = 1 plus
+8 O for each bin after it. The logic bench replays every calibration of the
+logic through this model on the raw codes that the logic converted and
+requires the same table, ATT and CAL_FAIL.
+
 1.5 Table and check
 -------------------
 

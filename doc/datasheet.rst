@@ -367,6 +367,10 @@ the line through the first and last transitions.
 
 .. image:: figures/model_spectrum.png
 
+The cluster of bins near 326 kHz, about -87 dBFS, is the quantisation error
+of this coherent record. An ideal 10-bit quantiser fed the same 2\ :sup:`14`
+samples shows it at -83 dBFS, and comparator noise spreads it.
+
 No code is missing after calibration in any of 40 mismatch samples at
 slow_hot. Each sample takes its DAC weights and its comparator offset and
 regeneration from the schematic decks of that sample, and the model

@@ -75,6 +75,25 @@ and fast_cold, and a start from 0 V with the supplies already up stopped
 after 5 ps in the generator OTAs. The run now starts from 0 V as the three
 supplies ramp over 20 ns, as at power-up, while the logic is held in reset.
 
+1.7 Flow stopped when run from make
+-----------------------------------
+
+The flow passed when flow/run.sh was run by hand and through signoff, but in
+the first clean-clone CI run it stopped at once, with no rule to make its
+floorplan constraints. CI runs signoff from ``make -j2`` (make test), and the
+stock flow's own make inherited the parent's job server and flags. The
+script now clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEFILES before it starts
+the flow.
+
+1.8 Planted DAC fault run at five corners
+-----------------------------------------
+
+In the same CI run the faults took 430 s after the rows, most of it the
+redundant-capacitor fault, whose row dnl reran the model bench at five
+corners two at a time. The model's DNL is now also held at typical alone
+(row dnl_typical, at most 0.9 LSB like dnl), and the fault is aimed at that
+row, which needs one run of the model bench.
+
 2 Noise generator
 =================
 

@@ -25,6 +25,10 @@ fail() {
 rm -rf "$work" "$out"/*.figures
 mkdir -p "$work"
 start=$SECONDS
+
+# Run from make -j (make test), the stock flow inherited the jobserver and
+# stopped at its floorplan step, so it starts with a clean make environment
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEFILES
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$work" \
     > "$out/flow.log" 2>&1; then
   tail -n 30 "$out/flow.log" >&2

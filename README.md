@@ -47,6 +47,7 @@ signoff/dufcal_core.toml`. The datasheet gives each corner.
 |---|---|---|---|---|---|
 | sndr, -1 dBFS at 499.94 kHz | at least 54 dB | 58.74 dB | fast_hot | model bench, model fed by schematic blocks and extracted core | met |
 | dnl after calibration | at most 0.9 LSB | 0.272 LSB | slow_hot | model bench | met |
+| dnl_typical, project row | at most 0.9 LSB | 0.045 LSB | typical | model bench | met |
 | inl after calibration (stretch) | at most 1 LSB | 0.329 LSB | fast_hot | model bench | met |
 | offset before, after calibration | printed | 0.64 LSB, 0.25 LSB | fast_hot, slow_hot | model bench | printed |
 | dnl before calibration | printed | 0.33 LSB | fast_hot | model bench | printed |
@@ -79,8 +80,8 @@ servo margin (64.0 degrees) and settling (2.05 ms), the calibration path
 with a known signal (4.64% and 1.69 LSB, calcodes at typical, extracted
 core), and the golden calibration on the mismatch samples (no missing code,
 DNL 0.469 LSB). The three planted faults of signoff/dufcal.toml are caught:
-the redundant capacitor drawn with its neighbour's size fails dnl (6.64 to
-7.27 LSB), a correction added with the wrong sign fails logic_bench, and a
+the redundant capacitor drawn with its neighbour's size fails the model's
+DNL at typical (row dnl_typical, 7.27 LSB in the run at 0baf4b7), a correction added with the wrong sign fails logic_bench, and a
 tenth of the generator's Miller capacitor fails gng_stability_1. The planted
 finger fault of the core fails LVS in signoff/dufcal_core.toml.
 

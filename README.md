@@ -81,8 +81,9 @@ with a known signal (4.64% and 1.69 LSB, calcodes at typical, extracted
 core), and the golden calibration on the mismatch samples (no missing code,
 DNL 0.469 LSB). The three planted faults of signoff/dufcal.toml are caught:
 the redundant capacitor drawn with its neighbour's size fails the model's
-DNL at typical (row dnl_typical, 7.27 LSB in the run at 0baf4b7), a correction added with the wrong sign fails logic_bench, and a
-tenth of the generator's Miller capacitor fails gng_stability_1. The planted
+DNL at typical (row dnl_typical, 7.27 LSB in the run at 0baf4b7), a
+correction added with the wrong sign fails logic_bench, and a tenth of the
+generator's Miller capacitor fails gng_stability_1. The planted
 finger fault of the core fails LVS in signoff/dufcal_core.toml.
 
 ## 3 Use

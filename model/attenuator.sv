@@ -41,17 +41,11 @@ module attenuator (
   logic        sample_seen;
   logic        dac_on;
 
-  function automatic real capacitance(input logic [11:0] code);
+  // Sum over the selected bits, of the load or of the coupling
+  function automatic real selected_sum(input real per_bit [12], input logic [11:0] code);
     real sum = 0.0;
     for (int bit_index = 0; bit_index < 12; bit_index++)
-      if (code[bit_index]) sum += capacitor[bit_index];
-    return sum;
-  endfunction
-
-  function automatic real coupling_of(input logic [11:0] code);
-    real sum = 0.0;
-    for (int bit_index = 0; bit_index < 12; bit_index++)
-      if (code[bit_index]) sum += coupling[bit_index];
+      if (code[bit_index]) sum += per_bit[bit_index];
     return sum;
   endfunction
 
@@ -78,10 +72,10 @@ module attenuator (
   always @(posedge clk) begin
     // Capacitance that joins from VCM shares the charge of OUT
     if (att != att_seen) begin
-      vout     = vout * (capacitance(att & att_seen) + load) / (capacitance(att) + load);
+      vout     = vout * (selected_sum(capacitor, att & att_seen) + load) / (selected_sum(capacitor, att) + load);
       att_seen = att;
-      selected = capacitance(att);
-      coupled  = coupling_of(att);
+      selected = selected_sum(capacitor, att);
+      coupled  = selected_sum(coupling, att);
       total    = selected + load;
       decay    = $exp(-CLOCK_S / (bias * total));
     end

@@ -1,12 +1,8 @@
-#!/usr/bin/env python3
 # ------------------------------------------------------------------------------
 # transitions.py  Top-bit transition levels on transistors
 # ------------------------------------------------------------------------------
 
 import dataclasses
-import re
-import resource
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -126,33 +122,3 @@ def transistor_levels(folder, header, netlist, temperature, vdd):
     levels = np.array([level([one, two]) for one, two in zip(first, second)])
     from_ideal(levels)
     return levels
-
-
-def main():
-    try:
-        folder = Path(mismatch.setting("SIGNOFF_DIR"))
-        header = mismatch.setting("SIGNOFF_HEADER")
-        netlist = mismatch.setting("SIGNOFF_NETLIST")
-        temperature = float(mismatch.setting("SIGNOFF_TEMP"))
-        vdd = float(mismatch.setting("SIGNOFF_VDD"))
-        text = Path(netlist).read_text()
-        for cell in ("sampler", "cdac", "core"):
-            if not re.search(rf"(?im)^\.subckt {cell}\b", text):
-                raise mismatch.BenchError(f"{netlist} holds no {cell}")
-        levels = transistor_levels(folder, header, netlist, temperature, vdd)
-        errors = from_ideal(levels)
-    except (OSError, ValueError, mismatch.BenchError) as error:
-        print(f"transitions: {error}", file=sys.stderr)
-        return 1
-
-    # Sampler and cdac schematic, core extracted
-    for boundary, value, error in zip(BOUNDARIES, levels, errors):
-        print(f"transistor_level{boundary}_mv = {value * 1e3:.4f}")
-        print(f"transistor_level{boundary}_from_ideal_lsb = {error:.4f}")
-    usage = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"transistor_cpu_s = {usage:.1f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

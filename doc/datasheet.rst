@@ -475,9 +475,11 @@ buffers. Registers on the running clock are set to 0.1 transitions a cycle.
 Each side of the input is sampled onto its DAC half for 125 ns, and the
 bottom plates start every sampling from the mid pattern. A full-scale input
 settles to half an LSB in ln(1024) time constants, so the time constant of
-source and switch together must stay within 18 ns. From the sampler's
-settling at each corner (model bench, 1 kΩ source), the largest source
-resistance a side for half-LSB settling is given below.
+source and switch together must stay within 18 ns. The switch resistance
+below is the sampler's time constant, measured by the model bench with a
+1 kΩ source, over the DAC half, less that source (signoff run at 0baf4b7),
+and the largest source resistance a side for half-LSB settling follows from
+it.
 
 =========  ==============  ===============  ===========================
 Corner     DAC half        Switch           Largest source resistance

@@ -8,12 +8,12 @@ prints the sampled sigma of the calibration path and the reach of the search.
 OUT follows the generator through a = S / (S + Cp + C0) and decays on its
 1 Mohm bias. Twice a conversion a load of C0 replaces the one on OUT: the
 reset dummy at the end of sampling, which scales OUT by b = (S + Cp) / (S +
-Cp + C0), and the DAC at its start, which also hands back h times the
-previous sample with the weight c = 1 - b. For v = exp(j w t) the sample in
+Cp + C0), and the DAC at its start, which the top-plate reset of cycle 15
+leaves holding the mid pattern alone. For v = exp(j w t) the sample in
 periodic steady state is
 
   H(w) = [b K(T - W) exp(j w (T - W) - W / tau) + K(W) exp(j w T)]
-         / (exp(j w T) - b^2 exp(-T / tau) - c h exp(-W / tau))
+         / (exp(j w T) - b^2 exp(-T / tau))
   K(D) = a j w (1 - exp(-D (1 / tau + j w))) / (1 / tau + j w)
 
 with T the conversion period, W the time the DAC is on OUT and tau the bias
@@ -28,7 +28,7 @@ from pathlib import Path
 
 import numpy as np
 
-from scripts.calcodes import BIAS_OHM, CP_FARAD, HANDBACK, LSB, dummy_farad, selected_farad
+from scripts.calcodes import BIAS_OHM, CP_FARAD, LSB, dummy_farad, selected_farad
 from scripts.waveforms import WaveformError, read_table
 
 PERIOD = 1e-6
@@ -69,8 +69,7 @@ def transfer(frequency, selected, c0=None):
 
     numerator = (b * coupled(PERIOD - WINDOW) * np.exp(1j * w * (PERIOD - WINDOW) - WINDOW / tau)
                  + coupled(WINDOW) * np.exp(1j * w * PERIOD))
-    return numerator / (np.exp(1j * w * PERIOD) - b * b * math.exp(-PERIOD / tau)
-                        - (1 - b) * HANDBACK * math.exp(-WINDOW / tau))
+    return numerator / (np.exp(1j * w * PERIOD) - b * b * math.exp(-PERIOD / tau))
 
 
 def sampled_sigma_lsb(frequency, density, att):

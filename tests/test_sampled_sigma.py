@@ -40,7 +40,7 @@ def test_low_frequencies_do_not_reach_the_sample():
 
 def test_samples_after_a_step_decay_by_the_pole():
     # after one step in the window, each sample is the previous times
-    # b^2 exp(-T/tau) + (1 - b) h exp(-W/tau)
+    # b^2 exp(-T/tau)
     att = 0x100
     time = np.arange(0, 8e-6, 1e-9)
     phase = np.mod(time, 1e-6)
@@ -51,7 +51,7 @@ def test_samples_after_a_step_decay_by_the_pole():
     total = s + calcodes.CP_FARAD + calcodes.dummy_farad()
     b = (s + calcodes.CP_FARAD) / total
     tau = calcodes.BIAS_OHM * total
-    pole = b * b * math.exp(-1e-6 / tau) + (1 - b) * calcodes.HANDBACK * math.exp(-124e-9 / tau)
+    pole = b * b * math.exp(-1e-6 / tau)
     values = [value for _, value in samples]
     assert values[3] / values[2] == pytest.approx(pole, rel=0.01)
     assert values[5] / values[4] == pytest.approx(pole, rel=0.01)

@@ -123,7 +123,7 @@ set num_threads=1
 let high = supply_d
 
 * calibration gates at each OUT level
-foreach level 0.2 0.4 0.6 0.8 1.0
+foreach level @LEVELS@
   alter voutp dc = $level
   alter voutn dc = $level
   ac dec 1 1k 1meg

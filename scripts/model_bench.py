@@ -23,6 +23,14 @@ RAMP_SAMPLES = 1 << 20
 SINE_SAMPLES = 1 << 14
 SINE_CYCLES  = 8191
 SEED         = 1
+ATT_TOP      = 0xFFF
+
+
+def spare_codes(att):
+    """Codes between the end of the search and the nearer end of the ATT range."""
+    if not 0 <= att <= ATT_TOP:
+        raise BenchError(f"ATT code {att} lies outside 0 to {ATT_TOP}")
+    return min(att, ATT_TOP - att)
 
 
 def figures_of(folder, figures, prefix="model"):
@@ -49,6 +57,7 @@ def figures_of(folder, figures, prefix="model"):
         "missing_codes_before": len(raw.missing),
         "cal_fail": figures["run1_cal_fail"],
         "att_code": figures["run1_att"],
+        "att_spare_codes": spare_codes(figures["run1_att"]),
         "sampled_sigma_lsb": figures["sampled_sigma_lsb"],
         "sigma_error_pct": 100 * (figures["sampled_sigma_lsb"] / 256 - 1),
         "valid_in_calibration": figures["valid_in_calibration"],

@@ -433,8 +433,9 @@ def read_capacitances(text):
 
 def measure_calpath(folder, fields, temperature, dac, figures):
     values = collections.OrderedDict()
-    runs = read_phasors(mismatch.run_ngspice(
-        mismatch.write_deck(CALPATH_DECK, folder, "model_calpath.sp", fields), temperature))
+    deck = mismatch.write_deck(CALPATH_DECK, folder, "model_calpath.sp",
+                               {**fields, "LEVELS": " ".join(f"{level:g}" for level in CAL_LEVELS)})
+    runs = read_phasors(mismatch.run_ngspice(deck, temperature))
 
     def run(kind, level, hertz):
         nodes = runs.get((kind, level, hertz))
@@ -448,24 +449,53 @@ def measure_calpath(folder, fields, temperature, dac, figures):
     for index, tau in enumerate(taus):
         values[f"cal_tau{index}"] = tau
 
+    values.update(attenuator_entries(folder, fields, temperature))
+    out = out_entries(runs)
+    figures["out_parasitic_farad"] = out.pop("out_parasitic_farad")
+    values.update(out)
+    values["handback"] = dac["top_gain"] * dac["dac_p_farad"] / values["att_dummy_farad"]
+    return values
+
+
+def measure_out(folder, fields, temperature):
+    """Coupling and OUT load of each ATT bit, and OUT's load, dummy and bias in calibration sampling.
+
+    The calibration-path deck runs at the middle level alone, which is all
+    that the load and the bias need.
+    """
+    deck = mismatch.write_deck(CALPATH_DECK, folder, "model_calpath.sp", {**fields, "LEVELS": "0.6"})
+    runs = read_phasors(mismatch.run_ngspice(deck, temperature))
+    values = attenuator_entries(folder, fields, temperature)
+    values.update(out_entries(runs))
+    return values
+
+
+def attenuator_entries(folder, fields, temperature):
     loads = read_capacitances(mismatch.run_ngspice(
         mismatch.write_deck(ATTENUATOR_DECK, folder, "model_attenuator.sp", fields), temperature))
+    values = collections.OrderedDict()
     for bit in ATT_BITS:
         values[f"att_farad{bit}"] = loads[bit][0] - loads[-1][0]
     for bit in ATT_BITS:
         values[f"att_coupling_farad{bit}"] = loads[bit][1]
+    return values
 
-    load = capacitance(run("level", 0.6, SETTLING_HZ)["iout"], SETTLING_HZ)
-    parasitic = capacitance(run("parasitic", 0.6, SETTLING_HZ)["iout"], SETTLING_HZ)
-    conductance = run("level", 0.6, BIAS_HZ)["iout"].real
+
+def out_entries(runs):
+    """Load of OUT with the DAC on it, the dummy that stands for the DAC, and the bias, from the calpath runs."""
+    def current(kind, hertz):
+        nodes = runs.get((kind, 0.6, hertz))
+        if not nodes or "iout" not in nodes:
+            raise BenchError(f"calibration-path deck gave no {kind} run at 0.6 V and {hertz:.3g} Hz")
+        return nodes["iout"]
+
+    load = capacitance(current("level", SETTLING_HZ), SETTLING_HZ)
+    parasitic = capacitance(current("parasitic", SETTLING_HZ), SETTLING_HZ)
+    conductance = current("level", BIAS_HZ).real
     if not conductance > 0 or not load > parasitic > 0:
         raise BenchError(f"OUT load {load:.4g} F, parasitic {parasitic:.4g} F, conductance {conductance:.4g} S")
-    values["att_load_farad"] = load
-    values["att_dummy_farad"] = load - parasitic
-    values["out_bias_ohm"] = 1 / conductance
-    values["handback"] = dac["top_gain"] * dac["dac_p_farad"] / (load - parasitic)
-    figures["out_parasitic_farad"] = parasitic
-    return values
+    return collections.OrderedDict([("att_load_farad", load), ("att_dummy_farad", load - parasitic),
+                                    ("out_bias_ohm", 1 / conductance), ("out_parasitic_farad", parasitic)])
 
 
 # ------------------------------------------------------------------------------
@@ -535,12 +565,16 @@ def generator_entries(path, total_v):
     return values, error
 
 
-def measure_generator(folder, header, netlist, temperature, figures):
+def run_spectrum(folder, header, netlist, temperature):
+    """The generator's output noise deck at the corner: the spectrum file and the total in V rms."""
     data = Path(folder) / "sampled_sigma.dat"
     data.unlink(missing_ok=True)
     deck = bench_deck(SPECTRUM_DECK, folder, "sampled_sigma.sp", header, netlist)
-    total = figure(mismatch.run_ngspice(deck, temperature), "gng_total_v", deck.name)
-    values, error = generator_entries(data, total)
+    return data, figure(mismatch.run_ngspice(deck, temperature), "gng_total_v", deck.name)
+
+
+def measure_generator(folder, header, netlist, temperature, figures):
+    values, error = generator_entries(*run_spectrum(folder, header, netlist, temperature))
     figures["gng_fit_error_db"] = error
     return values
 

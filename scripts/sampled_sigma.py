@@ -2,29 +2,25 @@
 # ------------------------------------------------------------------------------
 # sampled_sigma.py  Sampled noise sigma over the attenuator codes
 # ------------------------------------------------------------------------------
-"""Reads the generator output noise that benches/sampled_sigma.sp writes and
-prints the sampled sigma of the calibration path and the reach of the search.
+"""Sampled noise sigma of the calibration path and the reach of the search.
 
-OUT follows the generator through a = S / (S + Cp + C0) and decays on its
-1 Mohm bias. Twice a conversion a load of C0 replaces the one on OUT: the
-reset dummy at the end of sampling, which scales OUT by b = (S + Cp) / (S +
-Cp + C0), and the DAC at its start, which the top-plate reset of cycle 15
-leaves holding the mid pattern alone. For v = exp(j w t) the sample in
-periodic steady state is
+OUT follows the generator through a = Sc / (S + Cl), with Sc the coupling
+of the selected capacitors, S the load that they and their gates add to OUT
+and Cl the rest of OUT with the DAC on it, and decays on its bias R. Twice a
+conversion a load of C0 replaces the one on OUT: the reset dummy at the end
+of sampling and the DAC at its start, which the top-plate reset of cycle 15
+leaves holding the mid pattern alone. Each scales OUT by b = (S + Cl - C0) /
+(S + Cl). For v = exp(j w t) the sample in periodic steady state is
 
   H(w) = [b K(T - W) exp(j w (T - W) - W / tau) + K(W) exp(j w T)]
          / (exp(j w T) - b^2 exp(-T / tau))
   K(D) = a j w (1 - exp(-D (1 / tau + j w))) / (1 / tau + j w)
 
-with T the conversion period, W the time the DAC is on OUT and tau the bias
-time constant, and the sampled variance is the integral of S(f) |H|^2.
+with T the conversion period, W the time the DAC is on OUT and tau =
+R (S + Cl), and the sampled variance is the integral of S(f) |H|^2.
 """
 
-import argparse
 import math
-import os
-import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -54,13 +50,50 @@ def read_spectrum(path):
     return data[:, 0], data[:, 1]
 
 
-def transfer(frequency, selected, c0=None):
+class Attenuator:
+    """Coupling and OUT load of each ATT bit, MSB first, the rest of OUT with
+    the DAC on it, the dummy that replaces the DAC, and the bias of OUT."""
+
+    def __init__(self, coupling, selected, load, dummy, bias):
+        if len(coupling) != 12 or len(selected) != 12:
+            raise ValueError("twelve ATT bits expected")
+        if not (load > dummy > 0 and bias > 0 and min(coupling) > 0 and min(selected) > 0):
+            raise ValueError(f"implausible attenuator: load {load:.4g} F, dummy {dummy:.4g} F, bias {bias:.4g} ohm")
+        self.coupling = [float(value) for value in coupling]
+        self.selected = [float(value) for value in selected]
+        self.load = float(load)
+        self.dummy = float(dummy)
+        self.bias = float(bias)
+
+    @classmethod
+    def drawn(cls, area_scale=1.0):
+        """Drawn MIM values of the netlist, Cp of wiring and gates, and the 1 Mohm bias."""
+        capacitors = [selected_farad(1 << bit, area_scale) for bit in range(11, -1, -1)]
+        dummy = dummy_farad(area_scale)
+        return cls(capacitors, capacitors, CP_FARAD + dummy, dummy, BIAS_OHM)
+
+    @classmethod
+    def measured(cls, values):
+        """From the entries of model_parameters at the corner."""
+        bits = range(11, -1, -1)
+        return cls([values[f"att_coupling_farad{bit}"] for bit in bits],
+                   [values[f"att_farad{bit}"] for bit in bits],
+                   values["att_load_farad"], values["att_dummy_farad"], values["out_bias_ohm"])
+
+    def at(self, att):
+        """Coupling of the code and the whole OUT capacitance with it selected."""
+        chosen = [index for index, bit in enumerate(range(11, -1, -1)) if att >> bit & 1]
+        return (sum(self.coupling[index] for index in chosen),
+                sum(self.selected[index] for index in chosen) + self.load)
+
+
+def transfer(frequency, att, attenuator=None):
     """H of the sampled differential value for a generator output exp(j w t)."""
-    c0 = dummy_farad() if c0 is None else c0
-    total = selected + CP_FARAD + c0
-    a = selected / total
-    b = (selected + CP_FARAD) / total
-    tau = BIAS_OHM * total
+    attenuator = attenuator or Attenuator.drawn()
+    coupling, total = attenuator.at(att)
+    a = coupling / total
+    b = (total - attenuator.dummy) / total
+    tau = attenuator.bias * total
     w = 2 * math.pi * np.asarray(frequency)
     pole = 1 / tau + 1j * w
 
@@ -72,8 +105,8 @@ def transfer(frequency, selected, c0=None):
     return numerator / (np.exp(1j * w * PERIOD) - b * b * math.exp(-PERIOD / tau))
 
 
-def sampled_sigma_lsb(frequency, density, att):
-    gain2 = np.abs(transfer(frequency, selected_farad(att))) ** 2
+def sampled_sigma_lsb(frequency, density, att, attenuator=None):
+    gain2 = np.abs(transfer(frequency, att, attenuator)) ** 2
     integrand = density ** 2 * gain2
     variance = float(np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(frequency)))
     return math.sqrt(variance) / LSB
@@ -89,35 +122,15 @@ def search(sigma_of, target=TARGET_LSB):
     return code
 
 
-def reach(frequency, density):
+def reach(frequency, density, attenuator=None):
     """Sigma with every bit set, the code found, and the codes to spare at both ends of the range.
 
     The spare codes are taken with the derived sigma off by 3% either way, so
     that the search ends inside its range although the sigma is known only
     that well.
     """
-    sigma_of = lambda att: sampled_sigma_lsb(frequency, density, att)
+    sigma_of = lambda att: sampled_sigma_lsb(frequency, density, att, attenuator)
     code = search(sigma_of)
     low = search(lambda att: (1 - KNOWN_WITHIN) * sigma_of(att))
     high = search(lambda att: (1 + KNOWN_WITHIN) * sigma_of(att))
     return sigma_of(0xFFF), code, min(0xFFF - low, high)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("spectrum", nargs="?", default=Path(os.environ.get("SIGNOFF_DIR", ".")) / "sampled_sigma.dat")
-    args = parser.parse_args(argv)
-    try:
-        frequency, density = read_spectrum(args.spectrum)
-    except (OSError, SpectrumError) as error:
-        print(f"sampled_sigma: {error}", file=sys.stderr)
-        return 1
-    sigma_max, code, spare = reach(frequency, density)
-    print(f"sigma_max_lsb = {sigma_max:.1f}")
-    print(f"att_code = {code}")
-    print(f"att_spare_codes = {spare}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -104,3 +104,13 @@ def test_runs_split_where_the_offset_step_begins_again():
     states = np.array([1, 1, 2, 3, 4, 4, 1, 1, 3, 4])
     runs = logic_bench.split_runs(states, states * 0, states)
     assert [run[0].tolist() for run in runs] == [[1, 1, 2, 3, 4, 4], [1, 1, 3, 4]]
+
+
+def test_spare_codes_count_to_the_nearer_end():
+    from scripts import model_bench
+    assert model_bench.spare_codes(4072) == 23
+    assert model_bench.spare_codes(5) == 5
+    assert model_bench.spare_codes(2048) == 2047
+    for wrong in (-1, 4096):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.spare_codes(wrong)

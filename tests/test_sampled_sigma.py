@@ -29,12 +29,12 @@ def time_domain_amplitude(frequency, att, periods=60):
 @pytest.mark.parametrize("frequency, att", [(250e3, 0x800), (400e3, 0x100), (60e3, 0xFFF)])
 def test_transfer_matches_the_charge_model(frequency, att):
     expected = time_domain_amplitude(frequency, att)
-    found = abs(complex(sampled_sigma.transfer(frequency, calcodes.selected_farad(att))))
+    found = abs(complex(sampled_sigma.transfer(frequency, att)))
     assert found == pytest.approx(expected, rel=0.03)
 
 
 def test_low_frequencies_do_not_reach_the_sample():
-    h = abs(complex(sampled_sigma.transfer(100.0, calcodes.selected_farad(0xFFF))))
+    h = abs(complex(sampled_sigma.transfer(100.0, 0xFFF)))
     assert h < 0.01
 
 
@@ -81,6 +81,58 @@ def test_spare_codes_shrink_near_the_end_of_the_range():
     short = sampled_sigma.reach(frequency, density * 0.9 * 256 / sigma_max)[2]
     assert ample > 100
     assert short == 0
+
+
+def measured_values(scale_coupling=1.0, load=None):
+    drawn = sampled_sigma.Attenuator.drawn()
+    values = {"att_load_farad": drawn.load if load is None else load, "att_dummy_farad": drawn.dummy,
+              "out_bias_ohm": drawn.bias}
+    for index, bit in enumerate(range(11, -1, -1)):
+        values[f"att_coupling_farad{bit}"] = scale_coupling * drawn.coupling[index]
+        values[f"att_farad{bit}"] = drawn.selected[index]
+    return values
+
+
+def test_measured_attenuator_with_drawn_values_gives_the_drawn_sigma():
+    frequency = np.logspace(1, 8, 400)
+    density = np.where(frequency < 1e6, 30e-6, 0.0)
+    drawn = sampled_sigma.sampled_sigma_lsb(frequency, density, 0xFFF)
+    measured = sampled_sigma.Attenuator.measured(measured_values())
+    assert sampled_sigma.sampled_sigma_lsb(frequency, density, 0xFFF, measured) == pytest.approx(drawn, rel=1e-12)
+
+
+def test_coupling_scales_the_sigma_and_load_lowers_it():
+    frequency = np.logspace(1, 8, 400)
+    density = np.where(frequency < 1e6, 30e-6, 0.0)
+    base = sampled_sigma.Attenuator.measured(measured_values())
+    weak = sampled_sigma.Attenuator.measured(measured_values(scale_coupling=0.9))
+    heavy = sampled_sigma.Attenuator.measured(measured_values(load=base.load + 1e-12))
+    sigma = sampled_sigma.sampled_sigma_lsb(frequency, density, 0xFFF, base)
+    assert sampled_sigma.sampled_sigma_lsb(frequency, density, 0xFFF, weak) == pytest.approx(0.9 * sigma, rel=1e-9)
+    assert sampled_sigma.sampled_sigma_lsb(frequency, density, 0xFFF, heavy) < 0.97 * sigma
+
+
+def test_reach_falls_with_a_weaker_coupling_at_the_corner():
+    frequency = np.logspace(1, 8, 400)
+    density = np.where(frequency < 1e6, 1.0, 0.0)
+    base = sampled_sigma.Attenuator.measured(measured_values())
+    sigma_max = sampled_sigma.sampled_sigma_lsb(frequency, density, 0xFFF, base)
+    density = density * 1.05 * 256 / sigma_max
+    strong = sampled_sigma.reach(frequency, density, base)
+    weak = sampled_sigma.reach(frequency, density, sampled_sigma.Attenuator.measured(measured_values(0.95)))
+    assert strong[2] > 0 and weak[2] == 0
+    assert weak[1] > strong[1]
+
+
+def test_implausible_attenuator_fails():
+    values = measured_values()
+    values["att_dummy_farad"] = values["att_load_farad"] * 1.1
+    with pytest.raises(ValueError):
+        sampled_sigma.Attenuator.measured(values)
+    values = measured_values()
+    del values["att_coupling_farad3"]
+    with pytest.raises(KeyError):
+        sampled_sigma.Attenuator.measured(values)
 
 
 def write_spectrum(path, lines):

@@ -21,8 +21,9 @@ rhi   his  hi 100
 vlo   los  0 0
 rlo   los  lo 100
 
-* Every ATT bit set in conversion, the heaviest load, with the dummy standing
-* in for the DAC
+* Every ATT bit set in conversion, with the dummy standing in for the DAC.
+* This is the lightest load, because the capacitors then meet OUT in series
+* instead of the firm holds at VCM.
 xdut  outp outn en vddd vddh 0 gng
 xatt  outp outn attp attn hi hi hi hi hi hi hi hi hi hi hi hi hi lo vcm vdda 0 attenuator
 

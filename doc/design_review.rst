@@ -322,3 +322,207 @@ then run on the shortest bench that shows it and fixed at its cause.
 The open design issues of the first cut were closed with these findings: the
 release edge of the drivers (design notes 3.5) and the leakage at fast_hot
 (design notes 4.6).
+
+5 Review of the built design
+============================
+
+Once every row of the specification was signed off, the landed design was
+read again block by block, with its CI run repeated on a clean clone and
+short simulations of single blocks under the kit's mismatch models. A
+finding that belongs to later work stays open with that reason, and its key
+stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - B1
+     - Row att_range took the typical attenuator at every corner. With the
+       coupling and load of the corner the largest sampled sigma was
+       261.4 LSB at slow_cold, and the search had 0 codes to spare.
+     - serious
+     - The row takes the generator's noise and the attenuator's coupling,
+       load, gate capacitance and OUT bias simulated at its own corner, with
+       the DAC on OUT. Then the reach is restored (B2).
+     - Row att_range (bench att_range, every corner), and row
+       model_att_spare on the model's own search.
+     - @@B1@@
+   * - B2
+     - The generator gain spread by about 4% over mismatch, because R1 was a
+       single short rhigh. At slow_cold the largest sampled sigma ran from
+       245.2 LSB to 271.2 LSB over 40 samples, and 33 of 40 had no code to
+       spare.
+     - serious
+     - R1 built from units of R2's geometry, so that the gain is a matched
+       ratio, and the reach raised until the spread fits.
+     - Row att_range_mismatch, 40 samples at slow_cold and fast_cold, each
+       with at least 2 codes to spare.
+     - @@B2@@
+   * - B3
+     - The comparator offset, about 8 mV rms at slow_hot, can pass the 16
+       codes of over-range in 0.02% to 0.2% of parts.
+     - serious
+     - A larger input pair or an offset trim, for at most 5.4 mV.
+     - Three sigma of the mismatch bench's offset held by a row.
+     - Open, later work on the comparator (signoff/pending
+       comparator_offset).
+   * - B4
+     - The logic draws 204 µW, twenty times the VDDA power, most of it in
+       the clock tree.
+     - serious
+     - Small clock buffers, no balancing of the stopped branch, clock gating
+       of registers that load once a conversion.
+     - Row on the routed logic's power in conversion.
+     - Open, later work on the logic (signoff/pending logic_power_budget).
+   * - B5
+     - The engine clock runs from reset until CAL_START, 1.34 mW.
+     - moderate
+     - Engine clock off in every state with nothing to do.
+     - Flow prints the power before CAL_START and during calibration.
+     - Open, later work on the logic (signoff/pending logic_power_budget).
+   * - B6
+     - The offset deck records its test input as a threshold when a decision
+       is slow.
+     - moderate
+     - A longer deck, and an unresolved decision that fails.
+     - pytest of an unresolved decision; no sample prints a test input.
+     - Open, later work on the mismatch bench (signoff/pending
+       mismatch_offset_window).
+   * - B7
+     - COMP_CLK is a synthesised gate that can glitch at the start of cycle 3.
+     - moderate
+     - COMP_CLK built glitch-free.
+     - Flow check of the gate's enable, or a structure that cannot glitch.
+     - Open, later work on the logic (signoff/pending comp_clk_glitch_check).
+   * - B8
+     - The whole-circuit run failed to converge for another set of DC inputs.
+     - moderate
+     - Settings or circuit that converge for any input in range.
+     - Whole circuit with other input sets at typical and slow_cold,
+       outside CI.
+     - Open, later work on the whole-circuit bench (signoff/pending
+       whole_circuit_inputs).
+   * - B9
+     - The DC inputs of the whole-circuit run sit 0.25 LSB above a
+       transition, so a code that reads high cannot be seen.
+     - moderate
+     - Inputs at the centres of the uncalibrated codes.
+     - Project row on the whole-circuit codes.
+     - Open, later work on the whole-circuit bench (signoff/pending
+       whole_circuit_inputs).
+   * - B10
+     - The tests do not hold the step that picks each worst figure.
+     - moderate
+     - Tests of each main() with unequal values in both orders.
+     - pytest.
+     - Open, later work on the scripts (signoff/pending worst_pick_tests).
+   * - B11
+     - Neither the model nor the sign-off exercises the sampler's tracking.
+     - moderate
+     - A coherent-sine run of sampler and DAC on transistors, and the
+       model's sampler taken from it.
+     - Distortion of the sampled charge at slow_cold.
+     - Open, later work on the sampler and the model (signoff/pending
+       sampler_tracking).
+   * - B12
+     - A VALID can follow CAL_START in 3 of 16 start phases.
+     - minor
+     - State the latency or suppress the strobe.
+     - Logic bench with the start phase swept.
+     - Open, later work on the logic (signoff/pending valid_after_start).
+   * - B13
+     - The generator can come up enabled without VDDD.
+     - minor
+     - A weak VDDH-domain pull-down on the enabled node.
+     - Power-up run with VDDD absent at fast_hot.
+     - Open, later work on the level shifter (signoff/pending
+       gng_power_up).
+   * - B14
+     - The model bench stopped at two of six crossed corners, where the
+       generator's fitted second zero lay outside its plausible range.
+     - moderate
+     - @@B14FIX@@
+     - make model-crossed, outside CI, recorded in doc/design_notes.rst.
+     - @@B14@@
+   * - B15
+     - Documents and comments that were not true, and two scripts that
+       import each other.
+     - minor
+     - Each mended.
+     - Read.
+     - Open, later work on the documents and scripts (signoff/pending
+       review_documents). The comment of the generator's spectrum deck on
+       its load is mended.
+
+6 Review of the background recalibration plan
+=============================================
+
+The plan for background recalibration in idle slots, and the offset and
+logic budgets, were reviewed before any work on them, by reading and small
+numerical calculations. Background recalibration is later work, so the
+findings on it stay open until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - The DAC handed its previous sample back to OUT at the next
+       calibration sampling, so a background sample would carry about 0.18
+       of the host's VIN.
+     - serious
+     - The top-plate switches close alone in the high half of cycle 15
+       while the drivers hold the mid pattern, so the array holds the same
+       charge before every sampling. The attenuator is sized without any
+       hand-back.
+     - Rows sample_order, drive_order, function and function_typical; the
+       model and the charge model of OUT carry no hand-back, and calpath at
+       slow_hot checks the charge model. The model recalibration at one idle
+       slot in 2 and in 16 belongs to background recalibration.
+     - @@D1@@
+   * - D2
+     - Sigma drifts with temperature between the search and the histogram of
+       a long background recalibration.
+     - serious
+     - The engine counts the outer-interval hits during the histogram too
+       and rejects a table whose count is off by more than 0.93%.
+     - Logic bench case with sigma stepped by 1% after the search.
+     - Open, background recalibration is later work (signoff/pending
+       background_recalibration).
+   * - D3
+     - The logic budget of 50 µW is missed even without the clock tree.
+     - serious
+     - An unbalanced tree of small buffers, gating of registers that load
+       once a conversion, and the engine's inputs held still.
+     - Project row on the routed logic's power in conversion.
+     - Open, later work on the logic (signoff/pending logic_power_budget).
+   * - D4
+     - The offset budget's arithmetic was wrong: 16 codes are 24.5 mV at the
+       comparator, which allows 5.4 mV rms.
+     - serious
+     - Sigma at most 5.4 mV, three sigma over 40 samples at most 16.3 mV,
+       and a run of at least 200 samples outside CI.
+     - Row on the mismatch bench's offset, and the recorded 200-sample run.
+     - Open, later work on the comparator (signoff/pending
+       comparator_offset).
+   * - D5
+     - The offset tracker's dead band was wider than its own check.
+     - moderate
+     - Move at 0.6 of a half-LSB step, and check at 0.30 LSB plus one
+       window's drift.
+     - Logic bench case with the offset held 0.30 LSB from the correction,
+       then ramped by 2 LSB.
+     - Open, offset tracking is later work (signoff/pending
+       background_recalibration).

@@ -71,6 +71,8 @@ SETTLING_HZ      = 1e6           # model_calpath.sp, model_attenuator.sp
 BIAS_HZ          = 1e3
 DELAY_INPUT_V    = 1e-3
 FIT_BAND_HZ      = (100.0, 20e6)
+FIT_SKIRT_DB     = 20.0
+FIT_ERROR_DB     = 4.0
 
 # ------------------------------------------------------------------------------
 # Plausible ranges
@@ -487,35 +489,47 @@ def shape(frequency, zeros, poles):
 def fit_spectrum(frequency, density, band=FIT_BAND_HZ):
     """Two zeros and three poles (each rising) and the rms error in dB of |H|^2 fitted to density^2 in log.
 
-    Two AC-coupled stages give the two zeros, and the poles of both stages
-    and the one between them the three poles. The search starts from the
-    half-power points of the measured density on either side of its peak,
-    at a few spreads, and keeps the best fit.
+    The servos and the coupling of the two stages give the zeros, and the
+    poles of both stages and the one between them the three poles. The
+    generator is one band-pass chain, so the zeros are held between the low
+    band edge and the peak of the density and the poles between the peak and
+    the high band edge. The search starts at the points 20 dB below the peak
+    on either side, at a few spreads, and keeps the best fit.
     """
     frequency, density = np.asarray(frequency, float), np.asarray(density, float)
     inside = (frequency >= band[0]) & (frequency <= band[1])
-    if np.count_nonzero(inside) < 20 or np.any(density[inside] <= 0):
+    if np.count_nonzero(inside) < 20 or np.any(density[inside] <= 0) or not np.all(np.isfinite(density[inside])):
         raise BenchError("the noise density has too few positive points in the fitted band")
     f, level = frequency[inside], 10 * np.log10(density[inside] ** 2)
 
+    # a band-pass inside the band
     peak = int(np.argmax(level))
-    below = np.flatnonzero(level[:peak] < level[peak] - 3)
-    above = np.flatnonzero(level[peak:] < level[peak] - 3)
-    zero0 = f[below[-1]] if len(below) else f[0]
-    pole0 = f[peak + above[0]] if len(above) else f[-1]
+    below = np.flatnonzero(level[:peak] < level[peak] - FIT_SKIRT_DB)
+    above = np.flatnonzero(level[peak:] < level[peak] - FIT_SKIRT_DB)
+    if not len(below) or not len(above):
+        raise BenchError(f"the noise density does not fall {FIT_SKIRT_DB:g} dB below its peak at "
+                         f"{f[peak]:.4g} Hz on both sides inside {band[0]:.4g} to {band[1]:.4g} Hz")
+    zero0, pole0 = f[below[-1]], f[peak + above[0]]
 
     def residual(parameters):
         corners = 10 ** parameters[:5]
         return parameters[5] + 10 * np.log10(shape(f, corners[:2], corners[2:5])) - level
 
+    edge, top = np.log10([f[0], f[peak], f[-1]])[[0, 2]], math.log10(f[peak])
+    low = [edge[0]] * 2 + [top] * 3 + [-np.inf]
+    high = [top] * 2 + [edge[1]] * 3 + [np.inf]
     best = None
     for spread in (1.5, 3.0, 8.0):
-        start = np.log10([zero0 / spread, zero0, pole0, pole0 * spread, pole0 * spread ** 2])
-        result = optimize.least_squares(residual, np.append(start, level[peak]), x_scale=[0.3] * 5 + [3.0])
+        start = np.log10([zero0, zero0 * spread, pole0 / spread ** 2, pole0 / spread, pole0])
+        start = np.clip(start, np.array(low[:5]) + 1e-6, np.array(high[:5]) - 1e-6)
+        result = optimize.least_squares(residual, np.append(start, level[peak]), bounds=(low, high),
+                                        x_scale=[0.3] * 5 + [3.0])
         if best is None or result.cost < best.cost:
             best = result
     corners = 10 ** best.x[:5]
     error = float(np.sqrt(np.mean(best.fun ** 2)))
+    if not error <= FIT_ERROR_DB:
+        raise BenchError(f"two zeros and three poles follow the noise density only within {error:.3g} dB rms")
     return sorted(map(float, corners[:2])), sorted(map(float, corners[2:5])), error
 
 

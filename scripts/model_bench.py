@@ -58,10 +58,11 @@ def figures_of(folder, figures, prefix="model"):
 def main():
     try:
         folder = Path(mismatch.setting("SIGNOFF_DIR"))
+        extras = {}
         values = model_parameters.measure(
             folder, mismatch.setting("SIGNOFF_HEADER"), mismatch.setting("SIGNOFF_NETLIST"),
             float(mismatch.setting("SIGNOFF_TEMP")), float(mismatch.setting("SIGNOFF_VDD")),
-            float(mismatch.setting("SIGNOFF_VDDD")), float(mismatch.setting("SIGNOFF_VDDH")))
+            float(mismatch.setting("SIGNOFF_VDDD")), float(mismatch.setting("SIGNOFF_VDDH")), figures=extras)
         model_parameters.write_parameters(folder / "model.params", values)
         figures = model_run.run(folder, values, seed=SEED, before=RAMP_SAMPLES, after=RAMP_SAMPLES,
                                 sine=SINE_SAMPLES, cycles=SINE_CYCLES)
@@ -73,6 +74,8 @@ def main():
 
     for name, value in values.items():
         print(f"param_{name} = {value:.6g}")
+    for name, value in extras.items():
+        print(f"{name} = {value:.6g}")
     for name, value in results.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     usage = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

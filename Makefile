@@ -16,7 +16,7 @@ CALMODE := benches/cosim/dufcal_calmode_cosim.sv
 MODEL_SV := model/dufcal_model_pkg.sv model/noise_source.sv model/generator.sv model/attenuator.sv model/sampler.sv \
             model/cdac.sv model/comparator.sv model/dufcal_model.sv model/harness.sv
 
-.PHONY: all rtl model gds layout-figure figures top bench calpath caltransfer crossed calibration-spread pytest
+.PHONY: all rtl model gds layout-figure figures top bench calpath caltransfer crossed model-crossed calibration-spread pytest
 .PHONY: signoff signoff-macro signoff-core test clean
 
 all: rtl model gds
@@ -102,6 +102,21 @@ build/crossed/%.log:
 	for corner in $(CROSSED_CORNERS); do \
 	  signoff sim benches/crossed.toml $* --corner $$corner || echo "$* $$corner: FAILED"; \
 	done > $@ 2>&1
+
+# The model bench at the crossed corners outside CI, two corners side by side,
+# about 10 CPU-minutes each
+MODEL_CROSSED := $(addprefix build/model-crossed/,$(addsuffix .log,$(CROSSED_CORNERS)))
+
+model-crossed: rtl model gds
+	$(MAKE) -j2 $(MODEL_CROSSED)
+	@for corner in $(CROSSED_CORNERS); do \
+	  grep -h -E "^[a-z_]+ [a-z_]+: |^row |FAILED" build/model-crossed/$$corner.log; \
+	done
+
+build/model-crossed/%.log:
+	mkdir -p $(@D)
+	signoff sim benches/crossed.toml model --corner $* --out build/model-crossed/$* -j 1 > $@ 2>&1 \
+	  || echo "model $*: FAILED" >> $@
 
 # Spread of D(i) of an ideal converter over 100 seeds, about 3 CPU-minutes
 calibration-spread:

@@ -80,7 +80,9 @@ def synthetic_density(zeros, poles, scale=1e-3):
 
 @pytest.mark.parametrize("zeros, poles", [((1e3, 3e3), (200e3, 600e3, 3e6)),
                                           ((800.0, 800.0), (1.2e6, 1.5e6, 5e6)),
-                                          ((2e3, 9e3), (150e3, 900e3, 9e6))])
+                                          ((2e3, 9e3), (150e3, 900e3, 9e6)),
+                                          ((1.3e3, 30e3), (250e3, 800e3, 1.2e6)),
+                                          ((30e3, 30e3), (300e3, 900e3, 2e6))])
 def test_spectrum_fit_recovers_zeros_and_poles(zeros, poles):
     frequency, density = synthetic_density(zeros, poles)
     found_zeros, found_poles, error = parameters.fit_spectrum(frequency, density)
@@ -94,6 +96,47 @@ def test_spectrum_fit_reports_its_error():
     frequency, density = synthetic_density((2e3, 3e3), (400e3, 1e6, 3e6))
     density = density * (1 + 3 * np.exp(-np.log(frequency / 50e3) ** 2 / 0.02))
     assert parameters.fit_spectrum(frequency, density)[2] > 0.5
+
+
+def crossed_density(frequency):
+    """The source through the chain, the stage-2 coupling resistor's own noise and a floor with one pole.
+
+    The coupling resistor's noise, low-passed by its capacitor and
+    high-passed by the second servo, stands above the chain near 3 kHz and
+    leaves the density falling by about 6 dB up to the poles, as at ff_hot_low_wcs.
+    """
+    chain = 1.6e-6 * parameters.shape(frequency, (2.2e3, 2.2e3), (490e3, 490e3, 490e3))
+    coupling = 6.8e-5 * parameters.shape(frequency, (3.2e3, 3.2e3), (3.2e3, 3.2e3))
+    floor = 8e-11 * parameters.shape(frequency, (), (125e3,))
+    return np.sqrt(chain + coupling + floor)
+
+
+def test_spectrum_fit_of_the_crossed_shape_keeps_zeros_below_poles():
+    # fitted without the order held, this shape puts a zero near 197 kHz and a pole near 1.25 kHz
+    frequency = np.logspace(1, np.log10(200e6), 290)
+    zeros, poles, error = parameters.fit_spectrum(frequency, crossed_density(frequency))
+    assert max(zeros) < 5e3 and min(poles) > 100e3
+    for index, zero in enumerate(zeros, start=1):
+        low, high = parameters.bounds(f"gng_zero{index}_hz")
+        assert low <= zero <= high
+    for index, pole in enumerate(poles, start=1):
+        low, high = parameters.bounds(f"gng_pole{index}_hz")
+        assert low <= pole <= high
+    assert 1.0 < error < parameters.FIT_ERROR_DB
+
+
+def test_garbled_or_short_spectrum_fails():
+    frequency, density = synthetic_density((1e3, 3e3), (200e3, 600e3, 3e6))
+    inside = (frequency > 1e3) & (frequency < 3e3)
+    with pytest.raises(BenchError, match="too few"):
+        parameters.fit_spectrum(frequency[inside], density[inside])
+    with pytest.raises(BenchError, match="too few"):
+        parameters.fit_spectrum(frequency, np.where(frequency > 1e5, 0.0, density))
+    with pytest.raises(BenchError, match="peak"):
+        parameters.fit_spectrum(frequency, 1e-3 / np.sqrt(frequency))
+    random = np.random.default_rng(7)
+    with pytest.raises(BenchError, match="rms"):
+        parameters.fit_spectrum(frequency, density * np.exp(random.normal(0, 1.5, len(frequency))))
 
 
 def write_spectrum(path, frequency, density, header="frequency onoise_spectrum"):

@@ -71,8 +71,8 @@ SETTLING_HZ      = 1e6           # model_calpath.sp, model_attenuator.sp
 BIAS_HZ          = 1e3
 DELAY_INPUT_V    = 1e-3
 FIT_BAND_HZ      = (100.0, 20e6)
-FIT_SKIRT_DB     = 20.0
-FIT_ERROR_DB     = 4.0
+FIT_SKIRT_DB     = 20.0          # fall below the peak on each side
+FIT_ERROR_DB     = 4.0           # rms in the band, 2.2 to 3.0 dB over the locked and crossed corners
 
 # ------------------------------------------------------------------------------
 # Plausible ranges
@@ -489,12 +489,14 @@ def shape(frequency, zeros, poles):
 def fit_spectrum(frequency, density, band=FIT_BAND_HZ):
     """Two zeros and three poles (each rising) and the rms error in dB of |H|^2 fitted to density^2 in log.
 
-    The servos and the coupling of the two stages give the zeros, and the
-    poles of both stages and the one between them the three poles. The
-    generator is one band-pass chain, so the zeros are held between the low
-    band edge and the peak of the density and the poles between the peak and
-    the high band edge. The search starts at the points 20 dB below the peak
-    on either side, at a few spreads, and keeps the best fit.
+    The offset servos and the coupling between the stages give the zeros,
+    and the poles of both stages and the one between them the three poles.
+    The zeros are held between the low band edge and the peak of the density
+    and the poles between the peak and the high band edge. Left free, a fit
+    to a density that falls between its peak and the poles, as it does where
+    the stage-2 coupling resistor's own noise stands above the chain, can
+    trade a zero for a pole. The search starts at the points 20 dB below the
+    peak on either side, at a few spreads, and keeps the best fit.
     """
     frequency, density = np.asarray(frequency, float), np.asarray(density, float)
     inside = (frequency >= band[0]) & (frequency <= band[1])
@@ -515,9 +517,9 @@ def fit_spectrum(frequency, density, band=FIT_BAND_HZ):
         corners = 10 ** parameters[:5]
         return parameters[5] + 10 * np.log10(shape(f, corners[:2], corners[2:5])) - level
 
-    edge, top = np.log10([f[0], f[peak], f[-1]])[[0, 2]], math.log10(f[peak])
-    low = [edge[0]] * 2 + [top] * 3 + [-np.inf]
-    high = [top] * 2 + [edge[1]] * 3 + [np.inf]
+    lowest, top, highest = np.log10([f[0], f[peak], f[-1]])
+    low = [lowest] * 2 + [top] * 3 + [-np.inf]
+    high = [top] * 2 + [highest] * 3 + [np.inf]
     best = None
     for spread in (1.5, 3.0, 8.0):
         start = np.log10([zero0, zero0 * spread, pole0 / spread ** 2, pole0 / spread, pole0])

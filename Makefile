@@ -104,13 +104,15 @@ build/crossed/%.log:
 	done > $@ 2>&1
 
 # The model bench at the crossed corners outside CI, two corners side by side,
-# about 10 CPU-minutes each
+# about 4 CPU-minutes each
 MODEL_CROSSED := $(addprefix build/model-crossed/,$(addsuffix .log,$(CROSSED_CORNERS)))
 
 model-crossed: rtl model gds
 	$(MAKE) -j2 $(MODEL_CROSSED)
 	@for corner in $(CROSSED_CORNERS); do \
-	  grep -h -E "^[a-z_]+ [a-z_]+: |^row |FAILED" build/model-crossed/$$corner.log; \
+	  grep -h "FAILED" build/model-crossed/$$corner.log; \
+	  grep -h -E -v "^param_(weight|cal_|att_)" build/model-crossed/$$corner/spec/model/$$corner/command.log \
+	    | sed "s/^/$$corner /"; \
 	done
 
 build/model-crossed/%.log:

@@ -10,27 +10,54 @@
 * Gain stage
 * ------------------------------------------------------------------------------
 
-* Differential gain 1 + 2*R2/R1 = 74 at 25 C before the loop-gain loss,
-* common-mode gain 1. FBP and FBN are the feedback taps, kept apart from the OTA
-* outputs so that a loop-gain testbench can open them.
-* About 5% of R1 is rsil, whose positive temperature coefficient against the
-* negative one of rhigh lowers the gain by 3% from 25 C to 125 C. This offsets
-* part of the rise of the source noise with temperature and narrows the spread
-* of the output over the corners.
+* Differential gain 1 + 2*R2/R1 = 81, common-mode gain 1. FBP and FBN are the
+* feedback taps, kept apart from the OTA outputs so that a loop-gain testbench
+* can open them.
+* R2 and R1 are built of one rhigh unit, 4 in series for R2 and 10 in parallel
+* for R1, so that the gain is a ratio of like units over mismatch, temperature
+* and sheet corners. The rise of the output noise with temperature is taken out
+* in the bias reference instead, whose resistor sets the bandwidth of every OTA.
 .subckt gng_stage INP INN OUTP OUTN FBP FBN PBIAS ENB VDDH VSS
 xap  INP xp OUTP PBIAS ENB VDDH VSS gng_ota
 xan  INN xn OUTN PBIAS ENB VDDH VSS gng_ota
 
-xr2p FBP xp VSS rhigh w=1u l=106u                       $ 157 kohm, light load on the output swing
-xr2n FBN xn VSS rhigh w=1u l=106u
-xr1  xp  r1m VSS rhigh w=1u l=2.64u                     $ 4.08 kohm
-xr1s r1m xn  VSS rsil  w=1u l=30u                      $ 0.21 kohm, 4.30 kohm in all
+xr2p FBP xp VSS gng_r2                                  $ 158 kohm, light load on the output swing
+xr2n FBN xn VSS gng_r2
+xr1  xp  xn VSS gng_r1                                  $ 3.95 kohm
 
 * The lead capacitors cancel the pole of R2 with the OTA input capacitance,
 * which otherwise costs the common-mode loop most of its phase margin.
 xc2p FBP xp cap_cmim w=12u l=12u                        $ 0.22 pF, zero at 4.7 MHz
 xc2n FBN xn cap_cmim w=12u l=12u
 .ends gng_stage
+
+* ------------------------------------------------------------------------------
+* Gain resistors
+* ------------------------------------------------------------------------------
+
+* Each unit is its own instance, because copies made with m= share one
+* mismatch draw. The unit is short so that R1, ten units side by side, holds
+* little capacitance to the substrate at the OTA inputs, where it loads the
+* common-mode loop.
+.subckt gng_r2 A B VSS
+xu1  A  m1 VSS rhigh w=1u l=26.5u                       $ 39.5 kohm unit
+xu2  m1 m2 VSS rhigh w=1u l=26.5u
+xu3  m2 m3 VSS rhigh w=1u l=26.5u
+xu4  m3 B  VSS rhigh w=1u l=26.5u
+.ends gng_r2
+
+.subckt gng_r1 A B VSS
+xu1  A B VSS rhigh w=1u l=26.5u
+xu2  A B VSS rhigh w=1u l=26.5u
+xu3  A B VSS rhigh w=1u l=26.5u
+xu4  A B VSS rhigh w=1u l=26.5u
+xu5  A B VSS rhigh w=1u l=26.5u
+xu6  A B VSS rhigh w=1u l=26.5u
+xu7  A B VSS rhigh w=1u l=26.5u
+xu8  A B VSS rhigh w=1u l=26.5u
+xu9  A B VSS rhigh w=1u l=26.5u
+xu10 A B VSS rhigh w=1u l=26.5u
+.ends gng_r1
 
 * ------------------------------------------------------------------------------
 * Offset servo
@@ -48,7 +75,7 @@ xc2n FBN xn cap_cmim w=12u l=12u
 .subckt gng_servo OUTP OUTN VS VSF PBIAS ENB VDDH VSS
 
 * integrator
-xrip  OUTP sum  VSS rhigh w=0.5u l=7700u                    $ 25 Mohm, with 10 pF unity loop gain at 1.3 kHz typical
+xrip  OUTP sum  VSS rhigh w=0.5u l=7700u                    $ 25 Mohm, with 10 pF unity loop gain at 1.4 kHz typical
 xci1  sum  VSF  cap_cmim w=57.5u l=57.5u                    $ 5 pF, two make 10 pF
 xci2  sum  VSF  cap_cmim w=57.5u l=57.5u
 

@@ -5,11 +5,15 @@
 .subckt gng_bias PBIAS VCM1 VCM2 ENH ENB VDDH VSS
 
 * beta multiplier
+* The gm of every OTA, and so the generator's bandwidth, follows 1/R of xrs
+* and xrst. Half of R is rsil, whose rise with temperature narrows the band at
+* 125 C, where the swing is short, and widens it at -40 C, where the reach is.
 xmp1   PBIAS PBIAS VDDH VDDH sg13_hv_pmos w=4u   l=1u ng=1  $ reference unit of every PMOS source, 1 um long to keep PBIAS light for start-up
 xmp2   nb    PBIAS VDDH VDDH sg13_hv_pmos w=4u   l=1u ng=1  $ matches xmp1
 xmn1   nb    nb    VSS  VSS  sg13_hv_nmos w=4u   l=2u ng=1
 xmn2   PBIAS nb    ns   VSS  sg13_hv_nmos w=32u  l=2u ng=8  $ ratio 8 to xmn1
-xrs    ns    VSS   VSS  rhigh w=1u l=45u                    $ 67 kohm, 1.5 uA at typical
+xrs    ns    nt    VSS  rppd  w=1u   l=129u               $ 33 kohm, +170 ppm/K
+xrst   nt    VSS   VSS  rsil  w=0.5u l=2478u              $ 33 kohm, +3100 ppm/K, 1.5 uA at typical with xrs
 
 * start-up
 * The pull-up is gated by VCM2 rather than a rail, so that it draws only about

@@ -13,7 +13,7 @@ xm4   d2   d1    VSS  VSS  sg13_hv_nmos w=2u  l=1u   ng=1   $ matches xm3
 
 * output stage
 * The class-A stage must source 4 sigma of its load noise current at every
-* corner. slow_cold has the least bias against it, 22.6 uA for 3.5 uA rms.
+* corner. slow_cold has the least bias against it, 51 uA for 10.2 uA rms.
 xm6   OUT  d2    VSS  VSS  sg13_hv_nmos w=60u l=0.5u ng=12  $ wide for a low saturation voltage, 0.17 V at slow_hot
 xm7   OUT  PBIAS VDDH VDDH sg13_hv_pmos w=160u l=1u  ng=40  $ 40 reference units, 60 uA at typical, for the held attenuator load
 

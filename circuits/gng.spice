@@ -128,10 +128,13 @@ xclp  x1p  VSS  cap_cmim w=39u l=39u                        $ 2.3 pF, pole at 70
 xcln  x1n  VSS  cap_cmim w=39u l=39u
 
 * coupling
+* OUT is high-passed near 10 kHz by its bias, so noise below a few tens of kHz
+* spends stage-2 swing without reaching the samples. The coupling corner is
+* therefore 32 kHz.
 xcdp  x1p  in2p cap_cmim w=57.5u l=57.5u                    $ 5 pF
 xcdn  x1n  in2n cap_cmim w=57.5u l=57.5u
-xrdp  in2p m2p  VSS rhigh w=0.5u l=3700u                    $ 12 Mohm, corner 2.6 kHz with the divider
-xrdn  in2n m2n  VSS rhigh w=0.5u l=3700u
+xrdp  in2p m2p  VSS rhigh w=0.5u l=216u                     $ 0.7 Mohm, corner 32 kHz with the divider
+xrdn  in2n m2n  VSS rhigh w=0.5u l=216u
 
 * stage-2 servo divider, as in stage 1
 xrap2 S2T  m2p  VSS rhigh w=0.5u l=2985u

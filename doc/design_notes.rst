@@ -275,6 +275,48 @@ mid-rail after GNG_EN rises. The outputs of both stages settle within 10 mV
 in 0.72 ms (fast_hot) to 2.05 ms (slow_cold) in gng_settle, against the
 4.1 ms from GNG_EN to the end of the settle step of calibration.
 
+2.16 Gain set by a ratio of unlike resistors
+-------------------------------------------
+
+R1 was 4.08 kΩ of rhigh, 1 µm by 2.64 µm, with 0.21 kΩ of rsil. Its
+mismatch was 3.0% a stage, so the largest sampled sigma at slow_cold spread
+from 245.2 LSB to 271.2 LSB over 40 samples, and 33 of the 40 left the sigma
+search no code to spare (att_range at slow_cold with the corner's attenuator,
+schematic generator and attenuator, extracted core). R2 and R1 are now built
+of one rhigh unit of 1 µm by 26.5 µm, four in series for R2 and ten in
+parallel for R1, so the gain is 81 at every corner. Its spread over
+mismatch is 0.49% a stage and 0.69% for both, estimated from 400 seeds of the
+resistors alone with the kit's mismatch models. Forty units of the full
+106 µm length held 0.3 pF at each OTA input and lowered the common-mode
+margin to 59° at fast_hot. A larger lead capacitor restored it but cost 7%
+of the sampled sigma, so the shorter unit was chosen.
+
+2.17 Bandwidth over temperature
+-------------------------------
+
+Without the rsil in R1 the gain no longer falls at 125 °C, but the larger
+cause of the spread over corners was the bandwidth. The constant-gm
+reference on rhigh set every OTA's gm at 1/R, 46% higher at 125 °C than at
+-40 °C on the slow corner, so slow_cold sampled 268.7 LSB against 311.9 LSB
+at slow_hot, where the swing is shortest. The reference resistor is now half
+rppd and half rsil (+3100 ppm/K), so the band narrows at 125 °C and widens at
+-40 °C. The stage-2 coupling corner moved from 2.6 kHz to 32 kHz (0.70 MΩ
+with 4.97 pF), because the bias of OUT removes the noise below about 10 kHz
+from the samples while it still spends swing. The largest sampled sigma with
+the drawn attenuator now lies between 299.5 LSB and 330.4 LSB at the five
+corners, the swing margin at slow_hot is 0.096 V over 40 samples, and the
+stage margins are 72.6° at worst (fast_hot), against 78.6° before
+(sampled_sigma deck, gng_swing, gng_loop, schematic).
+
+2.18 Settling run stopped with a 25 kHz coupling corner
+-------------------------------------------------------
+
+With the coupling corner at 25 kHz, stage 2 swung from rail to rail 30 µs
+after GNG_EN as stage 1 recovered, and gng_settle stopped at typical with a
+time step too small at 42.5 µs. The 40-sample swing margin at slow_hot was
+also only 0.048 V. At 32 kHz the run completes at every corner (0.51 ms to
+1.48 ms) and the margin is 0.096 V.
+
 3 Core and DAC
 ==============
 
@@ -566,6 +608,21 @@ step too small at VCM at fast_cold, as in note 4.11, and 10 pF on the
 bench's VCM made it stop at three corners; 2 µm by 1 µm and 0.6 µm by 0.3 µm
 both pass at all five corners (gng_settle).
 
+4.14 Reach judged with the drawn attenuator
+------------------------------------------
+
+Row att_range took the drawn MIM values, 50 fF of OUT parasitic and no gate
+capacitance at every corner, and gave 107 codes to spare at slow_cold. The
+bench att_range now simulates the attenuator's coupling and OUT load for each
+ATT bit, and OUT's load with the DAC on it, its dummy and its bias, at the
+corner (model_attenuator.sp and model_calpath.sp). With those the largest
+sampled sigma at slow_cold was 261.4 LSB, not 268.8 LSB, and the search had
+no code to spare (att_range at slow_cold, generator before note 2.16,
+schematic, extracted core). At the capacitor corners the kit scales the area
+term of cap_cmim, so the coupling of ATT11 reads 5.17 pF at fast_cold
+against 6.31 pF at slow_cold, while the gates and the DAC stay. The reach
+was restored in the generator (notes 2.16 and 2.17).
+
 5 Crossed corners
 =================
 
@@ -831,3 +888,19 @@ refused 62.1 units. A weight far from its size is a design error that the
 model must show, not a garbled measurement, so the check now only refuses
 weights beyond a factor of 4. The fault then fails row dnl at 6.82 LSB and
 row sndr at 26.8 dB (model bench at slow_hot, scratch copy with the patch).
+
+8.7 Generator fit at two crossed corners
+----------------------------------------
+
+The model bench stopped at ff_hot_low_wcs and fs_low_cold, because the
+second fitted zero of the generator landed at 199 kHz and 220 kHz, outside
+its plausible range. The generator's noise is the sum of two paths, the
+source through both stages and the stage-2 coupling resistor's own noise,
+which stood about 6 dB above the first near 3 kHz. Two zeros and three poles
+on one white source cannot follow that sum (2.2 dB to 3.0 dB rms of misfit),
+and the free fit found two minima of almost equal cost. The fit now holds
+each zero between the low edge of its band and the density's peak and each
+pole between the peak and the high edge, starts 20 dB down each side of the
+peak, and fails when the density does not fall 20 dB on both sides or the
+misfit exceeds 4 dB rms. No plausible range was changed, and the fitted
+values at the corners that already passed did not move.

@@ -75,8 +75,7 @@ XATT  gngp gngn outp outn
 
 * Every ATT bit off (bit -1), then each bit alone, at 1 MHz. Direct Newton
 * iterations fail on the operating point, so gmin stepping starts at once.
-* KLU takes a sixth off the time of the deck with the same currents.
-.option noopiter klu
+.option noopiter
 
 .control
 set num_threads=1

@@ -112,9 +112,8 @@ RTOPN vcm topn 10g
 * Measurement
 * ------------------------------------------------------------------------------
 
-* Direct Newton iterations fail on this circuit, so gmin stepping starts at
-* once. KLU takes a fifth off the time of each run with the same phasors.
-.option noopiter klu
+* Direct Newton iterations fail on this circuit, so gmin stepping starts at once
+.option noopiter
 
 * Each run is an operating point and an AC analysis from 1 kHz to 1 MHz. The
 * script takes the bias from the OUT current at 1 kHz, and the load and the

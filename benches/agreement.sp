@@ -75,10 +75,12 @@ CWCLK    comp_clk 0 20f
 * Converter
 * ------------------------------------------------------------------------------
 
+* TOP_RESET stays low: the run starts in cycle 0 with the top plates at VCM,
+* where the reset of cycle 15 leaves them
 XSAMPLER vinp vinn calp caln topp topn
 + bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
 + bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
-+ vcm sample 0 0 vdda 0 sampler
++ vcm sample 0 0 0 vdda 0 sampler
 
 XDAC topp topn
 + bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0

@@ -34,16 +34,18 @@ Rinn  vcm_src VINN 1k
 * Controls through kit buffers
 * ------------------------------------------------------------------------------
 
-* Calibration mode between two samplings: SAMPLE low, drivers holding the
-* first test state, ATT11 alone, so that every other attenuator gate is off.
+* Calibration mode between two samplings: SAMPLE and TOP_RESET low, drivers
+* holding the first test state, ATT11 alone, so that every other attenuator
+* gate is off.
 Vhigh high_src 0 {vddd}
 
-XdrvSAMPLE   SAMPLE   0        VDDD 0 sg13g2_buf_4
-XdrvCAL_SEL  CAL_SEL  high_src VDDD 0 sg13g2_buf_2
-XdrvZERO     ZERO     0        VDDD 0 sg13g2_buf_4
-XdrvDRV_EN   DRV_EN   high_src VDDD 0 sg13g2_buf_4
-XdrvCOMP_CLK COMP_CLK 0        VDDD 0 sg13g2_buf_2
-XdrvD11      D11      high_src VDDD 0 sg13g2_buf_2
+XdrvSAMPLE   SAMPLE    0        VDDD 0 sg13g2_buf_4
+XdrvRESET    TOP_RESET 0        VDDD 0 sg13g2_buf_2
+XdrvCAL_SEL  CAL_SEL   high_src VDDD 0 sg13g2_buf_2
+XdrvZERO     ZERO      0        VDDD 0 sg13g2_buf_4
+XdrvDRV_EN   DRV_EN    high_src VDDD 0 sg13g2_buf_4
+XdrvCOMP_CLK COMP_CLK  0        VDDD 0 sg13g2_buf_2
+XdrvD11      D11       high_src VDDD 0 sg13g2_buf_2
 XdrvD10 D10 0 VDDD 0 sg13g2_buf_2
 XdrvD9  D9  0 VDDD 0 sg13g2_buf_2
 XdrvD8  D8  0 VDDD 0 sg13g2_buf_2
@@ -79,7 +81,7 @@ Xatt GNGP GNGN OUTP OUTN
 Xsam VINP VINN OUTP OUTN TOPP TOPN
 + BP11 BP10 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
 + BN11 BN10 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
-+ VCM SAMPLE CAL_SEL ZERO VDDA 0 sampler
++ VCM SAMPLE TOP_RESET CAL_SEL ZERO VDDA 0 sampler
 Xdac TOPP TOPN
 + BP11 BP10 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
 + BN11 BN10 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0

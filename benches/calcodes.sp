@@ -116,7 +116,7 @@ Shold_n0  xanalog.xattenuator.swn0  VCM hold 0 hold
 * ------------------------------------------------------------------------------
 
 Xanalog VINP VINN VREFP VREFN VCM
-+ SAMPLE_Q CAL_SEL_Q ZERO_Q DRV_EN_Q COMP_CLK_Q GNG_EN_Q
++ SAMPLE_Q TOP_RESET_Q CAL_SEL_Q ZERO_Q DRV_EN_Q COMP_CLK_Q GNG_EN_Q
 + D11_Q D10_Q D9_Q D8_Q D7_Q D6_Q D5_Q D4_Q D3_Q D2_Q D1_Q D0_Q
 + ATT11_Q ATT10_Q ATT9_Q ATT8_Q ATT7_Q ATT6_Q ATT5_Q ATT4_Q ATT3_Q ATT2_Q ATT1_Q ATT0_Q
 + COMP_P_B COMP_N_B VDDA VDDD VDDH 0 dufcal_analog
@@ -125,7 +125,7 @@ Xanalog VINP VINN VREFP VREFN VCM
 * brings out the raw code. Its lines reach the macro as in the top netlist.
 Alogic [CLK_L RST_N_L CAL_START_L COMP_P_L COMP_N_L]
 + [R11_L R10_L R9_L R8_L R7_L R6_L R5_L R4_L R3_L R2_L R1_L R0_L STROBE_L
-+  SAMPLE_L CAL_SEL_L ZERO_L DRV_EN_L
++  SAMPLE_L TOP_RESET_L CAL_SEL_L ZERO_L DRV_EN_L
 +  D11_L D10_L D9_L D8_L D7_L D6_L D5_L D4_L D3_L D2_L D1_L D0_L COMP_CLK_L
 +  ATT11_L ATT10_L ATT9_L ATT8_L ATT7_L ATT6_L ATT5_L ATT4_L ATT3_L ATT2_L ATT1_L ATT0_L
 +  GNG_EN_L] null logic_calmode
@@ -136,12 +136,12 @@ Ain [CLK_B RST_N_B CAL_START_B COMP_P_B COMP_N_B]
 .model logic_input adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
 
 Aout [R11_L R10_L R9_L R8_L R7_L R6_L R5_L R4_L R3_L R2_L R1_L R0_L STROBE_L
-+  SAMPLE_L CAL_SEL_L ZERO_L DRV_EN_L
++  SAMPLE_L TOP_RESET_L CAL_SEL_L ZERO_L DRV_EN_L
 +  D11_L D10_L D9_L D8_L D7_L D6_L D5_L D4_L D3_L D2_L D1_L D0_L COMP_CLK_L
 +  ATT11_L ATT10_L ATT9_L ATT8_L ATT7_L ATT6_L ATT5_L ATT4_L ATT3_L ATT2_L ATT1_L ATT0_L
 +  GNG_EN_L]
 + [R11 R10 R9 R8 R7 R6 R5 R4 R3 R2 R1 R0 STROBE
-+  SAMPLE_Q CAL_SEL_Q ZERO_Q DRV_EN_Q
++  SAMPLE_Q TOP_RESET_Q CAL_SEL_Q ZERO_Q DRV_EN_Q
 +  D11_Q D10_Q D9_Q D8_Q D7_Q D6_Q D5_Q D4_Q D3_Q D2_Q D1_Q D0_Q COMP_CLK_Q
 +  ATT11_Q ATT10_Q ATT9_Q ATT8_Q ATT7_Q ATT6_Q ATT5_Q ATT4_Q ATT3_Q ATT2_Q ATT1_Q ATT0_Q
 +  GNG_EN_Q] logic_output

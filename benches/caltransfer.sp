@@ -29,22 +29,27 @@ Rcm   vcm_src  VCM   10
 * Conversion k starts at k us - 100 ns, so that the run opens while sampling
 * and every node has a DC path. SAMPLE is high from 31.25 to 156.25 ns of the
 * conversion, the drivers apply the first test state (D11 alone) at 187.5 ns,
-* and ZERO sets the mid pattern at 937.5 ns. DRV_EN and ZERO fall together at
-* the start of the next conversion, as in the logic. The comparator is held in
-* reset, because no decision is used and its clocking triples the run time.
+* and TOP_RESET closes the top-plate switches from 937.5 to 968.75 ns, as in
+* the logic. ZERO sets the mid pattern a cycle earlier than the logic does,
+* at 875 ns, so that the step of the top plates that gives the top-plate gain
+* is read before the reset returns them to VCM. DRV_EN and ZERO fall together
+* at the start of the next conversion, as in the logic. The comparator is held
+* in reset, because no decision is used and its clocking triples the run time.
 Vsample sample_src 0 pwl(0 {vddd} 56.15n {vddd} 56.35n 0 931.15n 0 931.35n {vddd} 1u {vddd}) r=0
+Vreset  reset_src  0 pwl(0 0 837.4n 0 837.6n {vddd} 868.65n {vddd} 868.85n 0 1u 0) r=0
 Vdrv    drv_src    0 pwl(0 0 87.4n 0 87.6n {vddd} 899.9n {vddd} 900.1n 0 1u 0) r=0
-Vd11    d11_src    0 pwl(0 0 87.4n 0 87.6n {vddd} 837.4n {vddd} 837.6n 0 1u 0) r=0
-Vzero   zero_src   0 pwl(0 0 837.4n 0 837.6n {vddd} 899.9n {vddd} 900.1n 0 1u 0) r=0
+Vd11    d11_src    0 pwl(0 0 87.4n 0 87.6n {vddd} 774.9n {vddd} 775.1n 0 1u 0) r=0
+Vzero   zero_src   0 pwl(0 0 774.9n 0 775.1n {vddd} 899.9n {vddd} 900.1n 0 1u 0) r=0
 Vhigh   high_src   0 {vddd}
 Vlow    low_src    0 0
 
-XdrvSAMPLE   SAMPLE   sample_src VDDD 0 sg13g2_buf_4
-XdrvCAL_SEL  CAL_SEL  high_src   VDDD 0 sg13g2_buf_2
-XdrvZERO     ZERO     zero_src   VDDD 0 sg13g2_buf_4
-XdrvDRV_EN   DRV_EN   drv_src    VDDD 0 sg13g2_buf_4
-XdrvCOMP_CLK COMP_CLK low_src    VDDD 0 sg13g2_buf_2
-XdrvD11      D11      d11_src    VDDD 0 sg13g2_buf_2
+XdrvSAMPLE   SAMPLE    sample_src VDDD 0 sg13g2_buf_4
+XdrvRESET    TOP_RESET reset_src  VDDD 0 sg13g2_buf_2
+XdrvCAL_SEL  CAL_SEL   high_src   VDDD 0 sg13g2_buf_2
+XdrvZERO     ZERO      zero_src   VDDD 0 sg13g2_buf_4
+XdrvDRV_EN   DRV_EN    drv_src    VDDD 0 sg13g2_buf_4
+XdrvCOMP_CLK COMP_CLK  low_src    VDDD 0 sg13g2_buf_2
+XdrvD11      D11       d11_src    VDDD 0 sg13g2_buf_2
 XdrvD10 D10 low_src VDDD 0 sg13g2_buf_2
 XdrvD9  D9  low_src VDDD 0 sg13g2_buf_2
 XdrvD8  D8  low_src VDDD 0 sg13g2_buf_2
@@ -103,7 +108,7 @@ Routn outn_src OUTN 1k
 Xsam VINP VINN OUTP OUTN TOPP TOPN
 + BP11 BP10 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
 + BN11 BN10 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
-+ VCM SAMPLE CAL_SEL ZERO VDDA 0 sampler
++ VCM SAMPLE TOP_RESET CAL_SEL ZERO VDDA 0 sampler
 Xdac TOPP TOPN
 + BP11 BP10 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
 + BN11 BN10 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
@@ -136,8 +141,8 @@ let k = 0
 dowhile k <= 20
   let t_hold = k*1u + 57.5n
   let t_test = k*1u + 115n
-  let t_last = k*1u + 800n
-  let t_mid  = k*1u + 890n
+  let t_last = k*1u + 740n
+  let t_mid  = k*1u + 830n
   meas tran out_hold find out at=$&t_hold
   meas tran top_test find dtop at=$&t_test
   meas tran topn_last find v(TOPN) at=$&t_last

@@ -12,7 +12,7 @@ module logic_reset;
   logic        comp_p = 1'b0;
   logic        comp_n = 1'b1;
   logic [9:0]  code;
-  logic        valid, cal_done, cal_fail, sample, cal_sel, zero, drv_en, comp_clk, gng_en;
+  logic        valid, cal_done, cal_fail, sample, top_reset, cal_sel, zero, drv_en, comp_clk, gng_en;
   logic [11:0] d, att;
   int          unknowns = 0;
   int          checks = 0;
@@ -24,8 +24,8 @@ module logic_reset;
 
   // Every output, at both clock phases
   task automatic check_outputs(string phase);
-    logic [42:0] outputs;
-    outputs = {code, valid, cal_done, cal_fail, sample, cal_sel, zero, drv_en, d, comp_clk, att, gng_en};
+    logic [43:0] outputs;
+    outputs = {code, valid, cal_done, cal_fail, sample, top_reset, cal_sel, zero, drv_en, d, comp_clk, att, gng_en};
     checks++;
     if ($isunknown(outputs)) begin
       unknowns++;

@@ -41,7 +41,8 @@ RINN  vcm_src vinn 1k
 
 * Calibration sampling: SAMPLE and CAL_SEL high, drivers off, every ATT bit
 * off. The attenuator and the sampler get their own SAMPLE, so that the
-* calibration gates can be turned off with the dummy kept off OUT.
+* calibration gates can be turned off with the dummy kept off OUT. TOP_RESET
+* stays low, as it does while SAMPLE is high.
 VHIGH high_q   0 {vddd}
 VSAA  sample_a 0 {vddd}
 VSAS  sample_s 0 {vddd}
@@ -49,6 +50,7 @@ VDRV  drv_q    0 0
 
 XBSA  sample_att sample_a vddd 0 sg13g2_buf_4
 XBSS  sample     sample_s vddd 0 sg13g2_buf_4
+XBTR  top_reset  0        vddd 0 sg13g2_buf_2
 XBCS  cal_sel    high_q   vddd 0 sg13g2_buf_2
 XBZ   zero       0        vddd 0 sg13g2_buf_4
 XBEN  drv_en     drv_q    vddd 0 sg13g2_buf_4
@@ -89,7 +91,7 @@ XATT  gngp gngn outp outn
 XSAM  vinp vinn outp outn topp topn
 + bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
 + bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
-+ vcm sample cal_sel zero vdda 0 sampler
++ vcm sample top_reset cal_sel zero vdda 0 sampler
 
 XDAC  topp topn
 + bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0

@@ -36,28 +36,31 @@ ROUTN vcm outn 1meg
 * ------------------------------------------------------------------------------
 
 * The drivers hold the first test state at the operating point and let go at
-* 2 ns, and SAMPLE rises at 4 ns, as at the start of a conversion
+* 2 ns, and SAMPLE rises at 4 ns, as at the start of a conversion. TOP_RESET
+* stays low, because the operating point already holds the top plates at VCM,
+* where the reset of cycle 15 leaves them.
 VDRV  drv_q    0 pwl(0 {vddd} 2n {vddd} 2.2n 0)
 VSAM  sample_q 0 pwl(0 0 4n 0 4.2n {vddd})
 VHIGH high_q   0 {vddd}
 
-XBS   sample   sample_q vddd 0 sg13g2_buf_4
-XBC   cal_sel  0        vddd 0 sg13g2_buf_2
-XBZ   zero     0        vddd 0 sg13g2_buf_4
-XBEN  drv_en   drv_q    vddd 0 sg13g2_buf_4
-XBCK  comp_clk 0        vddd 0 sg13g2_buf_2
-XBD11 d11      high_q   vddd 0 sg13g2_buf_2
-XBD10 d10      0        vddd 0 sg13g2_buf_2
-XBD9  d9       0        vddd 0 sg13g2_buf_2
-XBD8  d8       0        vddd 0 sg13g2_buf_2
-XBD7  d7       0        vddd 0 sg13g2_buf_2
-XBD6  d6       0        vddd 0 sg13g2_buf_2
-XBD5  d5       0        vddd 0 sg13g2_buf_2
-XBD4  d4       0        vddd 0 sg13g2_buf_2
-XBD3  d3       0        vddd 0 sg13g2_buf_2
-XBD2  d2       0        vddd 0 sg13g2_buf_2
-XBD1  d1       0        vddd 0 sg13g2_buf_2
-XBD0  d0       0        vddd 0 sg13g2_buf_2
+XBS   sample    sample_q vddd 0 sg13g2_buf_4
+XBTR  top_reset 0        vddd 0 sg13g2_buf_2
+XBC   cal_sel   0        vddd 0 sg13g2_buf_2
+XBZ   zero      0        vddd 0 sg13g2_buf_4
+XBEN  drv_en    drv_q    vddd 0 sg13g2_buf_4
+XBCK  comp_clk  0        vddd 0 sg13g2_buf_2
+XBD11 d11       high_q   vddd 0 sg13g2_buf_2
+XBD10 d10       0        vddd 0 sg13g2_buf_2
+XBD9  d9        0        vddd 0 sg13g2_buf_2
+XBD8  d8        0        vddd 0 sg13g2_buf_2
+XBD7  d7        0        vddd 0 sg13g2_buf_2
+XBD6  d6        0        vddd 0 sg13g2_buf_2
+XBD5  d5        0        vddd 0 sg13g2_buf_2
+XBD4  d4        0        vddd 0 sg13g2_buf_2
+XBD3  d3        0        vddd 0 sg13g2_buf_2
+XBD2  d2        0        vddd 0 sg13g2_buf_2
+XBD1  d1        0        vddd 0 sg13g2_buf_2
+XBD0  d0        0        vddd 0 sg13g2_buf_2
 
 * ------------------------------------------------------------------------------
 * Blocks
@@ -66,7 +69,7 @@ XBD0  d0       0        vddd 0 sg13g2_buf_2
 XSAM  vinp vinn outp outn topp topn
 + bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
 + bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
-+ vcm sample cal_sel zero vdda 0 sampler
++ vcm sample top_reset cal_sel zero vdda 0 sampler
 
 XDAC  topp topn
 + bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0

@@ -110,7 +110,7 @@ set xtrtol=7
 option reltol=1e-3 method=trap
 save v(VALID) v(CODE9) v(CODE8) v(CODE7) v(CODE6) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
 + v(VINP) v(VINN) v(CAL_START) v(VDDD) v(xdut.xanalog.SAMPLE) v(xdut.xanalog.ZERO) v(xdut.xanalog.DRV_EN)
-+ i(Vdda) i(Vddh) i(Vrefp)
++ v(xdut.xanalog.TOP_RESET) i(Vdda) i(Vddh) i(Vrefp)
 tran 5n 8.25u uic
 
 * supply and reference currents over conversions 1 to 5
@@ -126,6 +126,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata top.dat v(VDDD) v(VINP) v(VINN) v(CAL_START) v(xdut.xanalog.SAMPLE) v(xdut.xanalog.ZERO) v(xdut.xanalog.DRV_EN) v(VALID)
 + v(CODE9) v(CODE8) v(CODE7) v(CODE6) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
++ v(xdut.xanalog.TOP_RESET)
 .endc
 
 .end

@@ -8,29 +8,34 @@
 .subckt sampler VINP VINN CALP CALN TOPP TOPN
 + BP11 BP10 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
 + BN11 BN10 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
-+ VCM SAMPLE CAL_SEL ZERO VDDA VSS
++ VCM SAMPLE TOP_RESET CAL_SEL ZERO VDDA VSS
 
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
 
 * Receivers
-XRS SAMPLE  SAMPLE_N VDDA VSS receiver
-XRZ ZERO    ZERO_N   VDDA VSS receiver
-XRC CAL_SEL CAL_N    VDDA VSS receiver
-XIC CAL_N   CAL      VDDA VSS inverter
+XRS SAMPLE    SAMPLE_N VDDA VSS receiver
+XRT TOP_RESET RESET_N  VDDA VSS receiver
+XRZ ZERO      ZERO_N   VDDA VSS receiver
+XRC CAL_SEL   CAL_N    VDDA VSS receiver
+XIC CAL_N     CAL      VDDA VSS inverter
 
-* Top-plate switch drive
-XIT1 SAMPLE_N TOP_EN  VDDA VSS inverter wn=1u wp=2u     $ 32 um of top-switch gate
-XIT2 TOP_EN   TOP_ENB VDDA VSS inverter
+* Top-plate switch drive, SAMPLE or TOP_RESET
+XIT SAMPLE_N RESET_N TOP_EN VDDA VSS nand2 wn=2u wp=2u  $ 32 um of top-switch gate, NMOS stack of two
 
-* The bottom-plate switches follow the top-plate switch through this chain,
-* so that on SAMPLE falling the top plates are released first.
-XD1 TOP_ENB D1       VDDA VSS delay_stage
-XD2 D1      D2       VDDA VSS delay_stage
-XD3 D2      D3       VDDA VSS delay_stage
-XD4 D3      D4       VDDA VSS delay_stage
-XD5 D4      SAMPLE_D VDDA VSS delay_stage              $ 0.55 ns of order at fast_cold
+* The bottom-plate switches follow SAMPLE alone, so that the top-plate reset
+* closes no input or calibration switch. On SAMPLE falling this chain holds
+* them until the top plates are released.
+XD1 SAMPLE_N D1       VDDA VSS delay_stage
+XD2 D1       D2       VDDA VSS delay_stage
+XD3 D2       D3       VDDA VSS delay_stage
+XD4 D3       D4       VDDA VSS delay_stage
+XD5 D4       D5       VDDA VSS delay_stage
+XD6 D5       D6       VDDA VSS delay_stage
+XD7 D6       D7       VDDA VSS delay_stage
+XD8 D7       D8       VDDA VSS delay_stage
+XD9 D8       SAMPLE_D VDDA VSS delay_stage             $ 0.74 ns of order at fast_cold
 
 * Boosted input switches: SAMPLE and not ZERO and not CAL_SEL
 XNB SAMPLE_D ZERO_N CAL_N CLKB VDDA VSS nand3 wn=1.8u wp=0.9u  $ CLKB of both boost circuits

@@ -19,11 +19,11 @@ XN Y A VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
 XP Y A VDDA VDDA sg13_lv_pmos w=0.3u  l=0.5u
 .ends receiver
 
-.subckt nand2 A B Y VDDA VSS
-XNA Y  A mid VSS  sg13_lv_nmos w=0.6u  l=0.13u  $ stack of two, twice the inverter width
-XNB mid B VSS VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XPA Y  A VDDA VDDA sg13_lv_pmos w=0.45u l=0.13u
-XPB Y  B VDDA VDDA sg13_lv_pmos w=0.45u l=0.13u
+.subckt nand2 A B Y VDDA VSS wn=0.6u wp=0.45u
+XNA Y   A mid  VSS  sg13_lv_nmos w={wn} l=0.13u  $ stack of two, twice the inverter width
+XNB mid B VSS  VSS  sg13_lv_nmos w={wn} l=0.13u
+XPA Y   A VDDA VDDA sg13_lv_pmos w={wp} l=0.13u
+XPB Y   B VDDA VDDA sg13_lv_pmos w={wp} l=0.13u
 .ends nand2
 
 .subckt nand3 A B C Y VDDA VSS wn=0.9u wp=0.45u

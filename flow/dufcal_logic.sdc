@@ -74,6 +74,18 @@ set_output_delay -clock clk -min 0      $rising
 set_output_delay -clock clk -clock_fall -max $budget [get_ports sample]
 set_output_delay -clock clk -clock_fall -min 0      [get_ports sample]
 
+# TOP_RESET rises from a rising-edge register and falls from a falling-edge
+# one, so each edge gets the budget from the edge that launches it. The
+# pairs of opposite edges would demand that a change settle before it is
+# launched, and are dropped for setup.
+set top_reset [get_ports top_reset]
+set_output_delay -clock clk -max $budget $top_reset
+set_output_delay -clock clk -min 0      $top_reset
+set_output_delay -clock clk -clock_fall -max $budget -add_delay $top_reset
+set_output_delay -clock clk -clock_fall -min 0      -add_delay $top_reset
+set_false_path -setup -rise_from [get_clocks clk] -through $top_reset -fall_to [get_clocks clk]
+set_false_path -setup -fall_from [get_clocks clk] -through $top_reset -rise_to [get_clocks clk]
+
 # ------------------------------------------------------------------------------
 # Derates
 # ------------------------------------------------------------------------------

@@ -13,6 +13,7 @@ module dufcal_logic (
   output logic        cal_done,
   output logic        cal_fail,
   output logic        sample,
+  output logic        top_reset,
   output logic        cal_sel,
   output logic        zero,
   output logic        drv_en,
@@ -142,6 +143,22 @@ module dufcal_logic (
     if (!reset_done)         sample <= 1'b0;
     else if (cycle == 4'd0)  sample <= 1'b1;
     else if (cycle == 4'd2)  sample <= 1'b0;
+
+  // Top-plate reset in the high half of cycle 15, while the drivers hold the
+  // mid pattern. One register starts it on the rising edge and the other ends
+  // it on the falling edge, so only one input of the gate moves at a time.
+  logic reset_set;
+  logic reset_end;
+
+  always_ff @(posedge clk or negedge reset_done)
+    if (!reset_done) reset_set <= 1'b0;
+    else             reset_set <= cycle == 4'd14;
+
+  always_ff @(negedge clk or negedge reset_done)
+    if (!reset_done) reset_end <= 1'b0;
+    else             reset_end <= last_cycle;
+
+  assign top_reset = reset_set & ~reset_end;
 
   // Evaluate in the low half of cycles 3 to 14, reset in the high half
   assign comp_clk = compare & ~clk;

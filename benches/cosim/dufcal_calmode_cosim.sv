@@ -15,7 +15,7 @@ module dufcal_calmode_cosim #(
 ) (
   input  wire [4:0]  pins_in,
   output wire [12:0] pins_out,
-  output wire [29:0] lines_out
+  output wire [30:0] lines_out
 );
 
   wire [9:0] code;
@@ -31,7 +31,8 @@ module dufcal_calmode_cosim #(
     .valid     (valid),
     .cal_done  (cal_done),
     .cal_fail  (cal_fail),
-    .sample    (lines_out[29]),
+    .sample    (lines_out[30]),
+    .top_reset (lines_out[29]),
     .cal_sel   (lines_out[28]),
     .zero      (lines_out[27]),
     .drv_en    (lines_out[26]),

@@ -11,7 +11,7 @@
 module dufcal_logic_cosim (
   input  wire [4:0]  pins_in,
   output wire [12:0] pins_out,
-  output wire [29:0] lines_out
+  output wire [30:0] lines_out
 );
 
   dufcal_logic logic_core (
@@ -24,7 +24,8 @@ module dufcal_logic_cosim (
     .valid     (pins_out[2]),
     .cal_done  (pins_out[1]),
     .cal_fail  (pins_out[0]),
-    .sample    (lines_out[29]),
+    .sample    (lines_out[30]),
+    .top_reset (lines_out[29]),
     .cal_sel   (lines_out[28]),
     .zero      (lines_out[27]),
     .drv_en    (lines_out[26]),

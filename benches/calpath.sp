@@ -45,23 +45,28 @@ Inoisen xgng.vcm1 xgng.xchain.in1n dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 
 * Conversion k starts at k us - 100 ns, so that the run opens while sampling
 * and every node has a DC path. SAMPLE is high from 31.25 to 156.25 ns of the
 * conversion, the drivers apply the first test state (D11 alone) at 187.5 ns,
-* and ZERO sets the mid pattern at 937.5 ns. DRV_EN and ZERO fall together at
-* the start of the next conversion, as in the logic. The comparator is held in
-* reset, because no decision is used and its clocking triples the run time.
+* and TOP_RESET closes the top-plate switches from 937.5 to 968.75 ns, as in
+* the logic. ZERO sets the mid pattern a cycle earlier than the logic does,
+* at 875 ns, so that the step of the top plates that gives the top-plate gain
+* is read before the reset returns them to VCM. DRV_EN and ZERO fall together
+* at the start of the next conversion, as in the logic. The comparator is held
+* in reset, because no decision is used and its clocking triples the run time.
 Vsample sample_src 0 pwl(0 {vddd} 56.15n {vddd} 56.35n 0 931.15n 0 931.35n {vddd} 1u {vddd}) r=0
+Vreset  reset_src  0 pwl(0 0 837.4n 0 837.6n {vddd} 868.65n {vddd} 868.85n 0 1u 0) r=0
 Vdrv    drv_src    0 pwl(0 0 87.4n 0 87.6n {vddd} 899.9n {vddd} 900.1n 0 1u 0) r=0
-Vd11    d11_src    0 pwl(0 0 87.4n 0 87.6n {vddd} 837.4n {vddd} 837.6n 0 1u 0) r=0
-Vzero   zero_src   0 pwl(0 0 837.4n 0 837.6n {vddd} 899.9n {vddd} 900.1n 0 1u 0) r=0
+Vd11    d11_src    0 pwl(0 0 87.4n 0 87.6n {vddd} 774.9n {vddd} 775.1n 0 1u 0) r=0
+Vzero   zero_src   0 pwl(0 0 774.9n 0 775.1n {vddd} 899.9n {vddd} 900.1n 0 1u 0) r=0
 Vhigh   high_src   0 {vddd}
 Vlow    low_src    0 0
 
-XdrvSAMPLE   SAMPLE   sample_src VDDD 0 sg13g2_buf_4
-XdrvCAL_SEL  CAL_SEL  high_src   VDDD 0 sg13g2_buf_2
-XdrvZERO     ZERO     zero_src   VDDD 0 sg13g2_buf_4
-XdrvDRV_EN   DRV_EN   drv_src    VDDD 0 sg13g2_buf_4
-XdrvCOMP_CLK COMP_CLK low_src    VDDD 0 sg13g2_buf_2
-XdrvGNG_EN   GNG_EN   high_src   VDDD 0 sg13g2_buf_1
-XdrvD11      D11      d11_src    VDDD 0 sg13g2_buf_2
+XdrvSAMPLE   SAMPLE    sample_src VDDD 0 sg13g2_buf_4
+XdrvRESET    TOP_RESET reset_src  VDDD 0 sg13g2_buf_2
+XdrvCAL_SEL  CAL_SEL   high_src   VDDD 0 sg13g2_buf_2
+XdrvZERO     ZERO      zero_src   VDDD 0 sg13g2_buf_4
+XdrvDRV_EN   DRV_EN    drv_src    VDDD 0 sg13g2_buf_4
+XdrvCOMP_CLK COMP_CLK  low_src    VDDD 0 sg13g2_buf_2
+XdrvGNG_EN   GNG_EN    high_src   VDDD 0 sg13g2_buf_1
+XdrvD11      D11       d11_src    VDDD 0 sg13g2_buf_2
 XdrvD10 D10 low_src VDDD 0 sg13g2_buf_2
 XdrvD9  D9  low_src VDDD 0 sg13g2_buf_2
 XdrvD8  D8  low_src VDDD 0 sg13g2_buf_2
@@ -109,7 +114,7 @@ Xatt GNGP GNGN OUTP OUTN
 Xsam VINP VINN OUTP OUTN TOPP TOPN
 + BP11 BP10 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
 + BN11 BN10 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
-+ VCM SAMPLE CAL_SEL ZERO VDDA 0 sampler
++ VCM SAMPLE TOP_RESET CAL_SEL ZERO VDDA 0 sampler
 Xdac TOPP TOPN
 + BP11 BP10 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
 + BN11 BN10 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
@@ -183,13 +188,13 @@ let bottom = (512*(v(BP11)-v(BN11)) + 256*(v(BP10)-v(BN10)) + 128*(v(BP9)-v(BN9)
 + + 8*(v(BP4)-v(BN4)) + 4*(v(BP3)-v(BN3)) + 2*(v(BP2)-v(BN2)) + v(BP1)-v(BN1) + v(BP0)-v(BN0))/1056
 let codes = vector(20)
 let outs = vector(20)
-let backs = vector(20)
+let carries = vector(20)
 let k = 4
 dowhile k <= 23
   let t_hold = k*1u + 57.5n
   let t_test = k*1u + 115n
-  let t_last = k*1u + 800n
-  let t_mid  = k*1u + 890n
+  let t_last = k*1u + 740n
+  let t_mid  = k*1u + 830n
   let t_back = k*1u + 928n
   meas tran bottom_back find bottom at=$&t_back
   meas tran top_back find dtop at=$&t_back
@@ -203,24 +208,25 @@ dowhile k <= 23
   let held = out_hold/1.5625m
   let codes[k-4] = code
   let outs[k-4] = held
-  let back = (bottom_back + top_back)/1.5625m - g*code
-  let backs[k-4] = back
-  echo conversion $&k code $&code out $&held gain $&g hand-back $&back
+  let carried = (bottom_back + top_back)/1.5625m
+  let carries[k-4] = carried
+  echo conversion $&k code $&code out $&held gain $&g carried $&carried
   let k = k + 1
 end
 * The mean code scatters by sigma / sqrt(20) around the DC level of OUT, so it
-* is printed with that error. When the top plates close to VCM at the next
-* sampling, the floating bottom plates return to g times the sampled input
-* plus (1 - g) times the state that the drivers released. The hand-back is
-* the second part, from the bottom-plate state relative to the top plates
-* just before SAMPLE rises, less g times the code.
+* is printed with that error. The DAC carries to OUT at the next sampling the
+* bottom-plate state relative to the top plates just before SAMPLE rises.
+* After the top-plate reset of cycle 15 that is the mid pattern whatever the
+* code, so its slope against the codes, the share of each sample carried
+* over, should be near 0 (g, about 0.97, without the reset).
 let code_mean_lsb = mean(codes)
 let code_sigma_lsb = sqrt(mean((codes - code_mean_lsb)^2))
 let out_mean_lsb = mean(outs)
 let code_mean_error_lsb = code_sigma_lsb/sqrt(20)
 let sample_error_lsb = mean(codes - outs)
-let handback_lsb = mean(backs)
-print code_mean_lsb code_mean_error_lsb code_sigma_lsb out_mean_lsb sample_error_lsb handback_lsb
+let carried_mean_lsb = mean(carries)
+let carried_gain = mean((codes - code_mean_lsb)*(carries - carried_mean_lsb))/code_sigma_lsb^2
+print code_mean_lsb code_mean_error_lsb code_sigma_lsb out_mean_lsb sample_error_lsb carried_mean_lsb carried_gain
 
 * generator output and sampling controls for the check of the sampled transfer
 set wr_singlescale

@@ -7,19 +7,18 @@
 // Cl the DAC or its dummy with the wiring, and decays on the bias:
 //   d += a dv, d *= exp(-dt / (R (S + Cl)))
 // Capacitance joins or leaves OUT at these events:
-//   DAC in       d = ((S + Cl - C0) d + C0 x) / (S + Cl)
+//   DAC in       d = ((S + Cl - C0) d + C0 vmid) / (S + Cl)
 //   dummy back   d = d (S + Cl - C0) / (S + Cl)
 //   ATT changed  d = d (S_kept + Cl) / (S_new + Cl)
-// with x the state that the DAC hands back: the previous sample times the
-// handback gain, plus the mid pattern. Events are applied at the rising
-// clock edge after SAMPLE moves.
+// The top-plate reset of cycle 15 leaves the DAC holding the mid pattern
+// alone, whatever it sampled before. Events are applied at the rising clock
+// edge after SAMPLE moves.
 module attenuator (
   input  logic        clk,
   input  logic [11:0] att,
   input  logic        sample,
   input  logic        cal_sel,
   input  real         vgen,
-  input  real         vprevious,
   input  real         vmid,
   output real         vout
 );
@@ -31,7 +30,6 @@ module attenuator (
   real         load;
   real         dummy;
   real         bias;
-  real         handback;
   real         selected;
   real         coupled;
   real         total;
@@ -57,7 +55,6 @@ module attenuator (
     load        = setting("att_load_farad");
     dummy       = setting("att_dummy_farad");
     bias        = setting("out_bias_ohm");
-    handback    = setting("handback");
     vout        = 0.0;
     last_gen    = 0.0;
     att_seen    = 12'd0;
@@ -81,7 +78,7 @@ module attenuator (
     end
 
     if (sample && !sample_seen && cal_sel) begin
-      vout   = ((total - dummy) * vout + dummy * (handback * vprevious + vmid)) / total;
+      vout   = ((total - dummy) * vout + dummy * vmid) / total;
       dac_on = 1'b1;
     end
     if (!sample && sample_seen && dac_on) begin

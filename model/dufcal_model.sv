@@ -14,6 +14,7 @@ module dufcal_model (
 );
 
   logic        sample;
+  logic        top_reset;
   logic        cal_sel;
   logic        zero;
   logic        drv_en;
@@ -32,7 +33,7 @@ module dufcal_model (
   dufcal_logic logic_block (
     .clk, .rst_n, .cal_start, .comp_p, .comp_n,
     .code, .valid, .cal_done, .cal_fail,
-    .sample, .cal_sel, .zero, .drv_en, .d, .comp_clk, .att, .gng_en
+    .sample, .top_reset, .cal_sel, .zero, .drv_en, .d, .comp_clk, .att, .gng_en
   );
 
   generator gng (
@@ -42,14 +43,13 @@ module dufcal_model (
   );
 
   attenuator attenuator_block (
-    .clk       (clk),
-    .att       (att),
-    .sample    (sample),
-    .cal_sel   (cal_sel),
-    .vgen      (vgen),
-    .vprevious (vs),
-    .vmid      (vmid),
-    .vout      (vout)
+    .clk     (clk),
+    .att     (att),
+    .sample  (sample),
+    .cal_sel (cal_sel),
+    .vgen    (vgen),
+    .vmid    (vmid),
+    .vout    (vout)
   );
 
   sampler sampler_block (

@@ -120,6 +120,40 @@ module harness (
     if (model.logic_block.state == model.logic_block.ST_CHECK) final_att <= model.att;
 
   // ---------------------------------------------------------------------------
+  // Top-plate reset
+  // ---------------------------------------------------------------------------
+
+  // The DAC model carries no sample over to the next, which holds only if
+  // every sampling after the first follows a top-plate reset, and the reset
+  // comes with SAMPLE low and the drivers on the mid pattern. Each half clock
+  // is judged as it ends.
+  int samplings;
+  int reset_faults;
+  bit reset_seen;
+  bit sample_seen;
+
+  task automatic watch_reset();
+    if (model.top_reset) begin
+      if (model.sample || !model.zero || !model.drv_en) reset_faults++;
+      reset_seen = 1'b1;
+    end
+    if (model.sample && !sample_seen) begin
+      if (samplings > 0 && !reset_seen) reset_faults++;
+      samplings++;
+      reset_seen = 1'b0;
+    end
+    sample_seen = model.sample;
+  endtask
+
+  always @(posedge clk) watch_reset();
+  always @(negedge clk) watch_reset();
+
+  final begin
+    $display("samplings = %0d", samplings);
+    $display("reset_faults = %0d", reset_faults);
+  end
+
+  // ---------------------------------------------------------------------------
   // Sequence
   // ---------------------------------------------------------------------------
 
@@ -134,6 +168,10 @@ module harness (
     sigma_sum = 0.0;
     sigma_square = 0.0;
     sigma_count = 0;
+    samplings = 0;
+    reset_faults = 0;
+    reset_seen = 1'b0;
+    sample_seen = 1'b0;
     if (!$value$plusargs("record=%s", prefix)) prefix = "model";
     if (!$value$plusargs("before=%d", ramp_before)) ramp_before = 0;
     if (!$value$plusargs("after=%d", ramp_after)) ramp_after = 0;

@@ -21,12 +21,12 @@ for the check of the sampled transfer against calpath and for the sampled
 sigma:
 
   between swaps    d += a dv, and d decays on tau
-  DAC in           d  = [(S + Cp) d + C0 h x] / (S + Cp + C0)
+  DAC in           d  = d (S + Cp) / (S + Cp + C0)
   dummy back       d  = d (S + Cp) / (S + Cp + C0)
   ATT changed      d  = d (Cp + C0) / (S_new + Cp + C0)  (new capacitor from VCM)
 
-where x is the previous sample, which the DAC hands back with the gain h
-once its top plates return to VCM.
+The top-plate reset of cycle 15 leaves the DAC holding the mid pattern
+alone, so it joins OUT carrying no part of its previous sample.
 """
 
 import argparse
@@ -49,10 +49,6 @@ COLUMNS = ["time", "v(vddd)", "v(strobe)", *BITS, "v(xanalog.gngp)", "v(xanalog.
 ATTENUATOR_NETLIST = Path(__file__).resolve().parent.parent / "circuits" / "attenuator.spice"
 CP_FARAD = 50e-15         # wiring, gate and hold junctions on OUT
 BIAS_OHM = 1.0e6
-
-# The top-plate gain, 0.968 in calpath, times the share of the 2.27 pF DAC in
-# the 2.54 pF that the dummy matches, the rest being bottom-plate parasitics
-HANDBACK = 0.968 * 2.27 / 2.54
 
 # Cal-mode settings of the run, in conversion order after the VIN conversion
 SETTINGS = [0x800, 0x400, 0x200]
@@ -127,16 +123,14 @@ def predicted_samples(time, vgng, sample, cal_sel, changes, area_scale=1.0):
             deviation += s / total * (value - previous_v)
             previous_time, previous_v = when, value
 
-    last = 0.0
     for when, kind in events:
         advance(when)
         share = c0 / (s + CP_FARAD + c0)
         if kind == "swap_out":
             samples.append((when, deviation))
-            last = deviation
             deviation *= 1 - share
         elif kind == "swap_in":
-            deviation = deviation * (1 - share) + share * HANDBACK * last
+            deviation *= 1 - share
         else:
             s = selected_farad(kind[1], area_scale)
             deviation *= (CP_FARAD + c0) / (s + CP_FARAD + c0)

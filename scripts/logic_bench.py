@@ -91,6 +91,8 @@ def run_case(case, folder):
           f"{len(recorded)} recorded of {runs}")
     check("no_valid_in_calibration", figures["valid_in_calibration"] == 0,
           f"{figures['valid_in_calibration']:.0f} VALID strobes between CAL_START and CAL_DONE")
+    check("top_plate_reset", figures["reset_faults"] == 0 and figures["samplings"] > 1,
+          f"{figures['reset_faults']:.0f} samplings or resets out of order in {figures['samplings']:.0f} samplings")
 
     # The logic's table against the golden calibration on the same raw codes
     results = []

@@ -23,7 +23,6 @@ The entries below need a definition.
                    and the dummy kept off OUT
   out_bias_ohm     1 / Re of the OUT admittance at 1 kHz in the same state,
                    the rhigh bias with the leakage of the gates
-  handback         g C_DAC / C0
 """
 
 import argparse
@@ -95,7 +94,6 @@ RANGES = {
     "att_load_farad":       (2.0e-12,   4.0e-12),
     "att_dummy_farad":      (1.8e-12,   3.6e-12),
     "out_bias_ohm":         (0.5e6,     2.5e6),
-    "handback":             (0.6,       1.0),
     "gng_sigma_v":          (0.3,       2.0),
     "gng_zero_hz":          (10.0,      100e3),      # each zero
     "gng_pole_hz":          (50e3,      20e6),
@@ -119,7 +117,7 @@ def names(blocks=GROUPS):
         wanted += [f"cal_tau{index}" for index in range(len(CAL_LEVELS))]
         wanted += [f"att_farad{bit}" for bit in ATT_BITS]
         wanted += [f"att_coupling_farad{bit}" for bit in ATT_BITS]
-        wanted += ["att_load_farad", "att_dummy_farad", "out_bias_ohm", "handback"]
+        wanted += ["att_load_farad", "att_dummy_farad", "out_bias_ohm"]
     if "generator" in blocks:
         wanted += ["gng_sigma_v", "gng_zero1_hz", "gng_zero2_hz", "gng_pole1_hz", "gng_pole2_hz", "gng_pole3_hz"]
     return wanted
@@ -431,7 +429,7 @@ def read_capacitances(text):
     return found
 
 
-def measure_calpath(folder, fields, temperature, dac, figures):
+def measure_calpath(folder, fields, temperature, figures):
     values = collections.OrderedDict()
     runs = read_phasors(mismatch.run_ngspice(
         mismatch.write_deck(CALPATH_DECK, folder, "model_calpath.sp", fields), temperature))
@@ -463,7 +461,6 @@ def measure_calpath(folder, fields, temperature, dac, figures):
     values["att_load_farad"] = load
     values["att_dummy_farad"] = load - parasitic
     values["out_bias_ohm"] = 1 / conductance
-    values["handback"] = dac["top_gain"] * dac["dac_p_farad"] / (load - parasitic)
     figures["out_parasitic_farad"] = parasitic
     return values
 
@@ -554,8 +551,6 @@ def measure(folder, header, netlist, temperature, vdd, vddd, vddh, blocks=GROUPS
     blocks = set(blocks)
     if unknown := blocks - set(GROUPS):
         raise BenchError(f"unknown groups {sorted(unknown)}, known: {', '.join(GROUPS)}")
-    if "calpath" in blocks and "dac" not in blocks:
-        raise BenchError("the calibration path takes the top gain and DAC capacitance of the dac group")
     figures = {} if figures is None else figures
     cells = Path(netlist).read_text()
     for group in blocks:
@@ -576,7 +571,7 @@ def measure(folder, header, netlist, temperature, vdd, vddd, vddh, blocks=GROUPS
     if "sampler" in blocks:
         found.update(measure_sampler(folder, fields, temperature))
     if "calpath" in blocks:
-        found.update(measure_calpath(folder, fields, temperature, found, figures))
+        found.update(measure_calpath(folder, fields, temperature, figures))
     if "generator" in blocks:
         found.update(measure_generator(folder, header, netlist, temperature, figures))
 

@@ -45,7 +45,7 @@ def ideal_parameters():
         values[f"att_farad{bit}"] = calcodes.selected_farad(1 << bit)
         values[f"att_coupling_farad{bit}"] = calcodes.selected_farad(1 << bit)
     values.update(att_load_farad=calcodes.CP_FARAD + calcodes.dummy_farad(), att_dummy_farad=calcodes.dummy_farad(),
-                  out_bias_ohm=calcodes.BIAS_OHM, handback=calcodes.HANDBACK)
+                  out_bias_ohm=calcodes.BIAS_OHM)
     values.update(gng_sigma_v=0.65, gng_zero1_hz=1.4e3, gng_zero2_hz=1.4e3, gng_pole1_hz=250e3,
                   gng_pole2_hz=780e3, gng_pole3_hz=780e3)
     return values
@@ -91,7 +91,8 @@ def run(folder, values, seed=1, before=0, after=0, sine=0, cycles=0, checks=0, r
     if done.returncode != 0:
         raise ModelError(f"model exited with {done.returncode}: {(done.stderr or done.stdout).strip()[-300:]}")
     figures = read_figures(done.stdout)
-    for name in ("run1_cal_fail", "valid_in_calibration", "calibration_conversions") if calibrate else ("clock_cycles",):
+    wanted = ("run1_cal_fail", "valid_in_calibration", "calibration_conversions") if calibrate else ("clock_cycles",)
+    for name in wanted + ("samplings", "reset_faults"):
         if name not in figures:
             raise ModelError(f"model printed no {name}")
     return figures

@@ -94,6 +94,20 @@ def test_constant_input_gives_no_sample():
     assert all(abs(value) < 1e-12 for _, value in samples)
 
 
+def test_dac_carries_no_previous_sample_to_out():
+    # a step before the first sampling only, then a still generator: each
+    # sample is the last one shared twice with the load of C0 and decayed
+    time, sample, cal_sel, _ = timing(5)
+    vgng = np.where(time > 1.1e-6, 0.2, 0.0)
+    samples = calcodes.predicted_samples(time, vgng, sample, cal_sel, [(0.0, 0x400)])
+    s = calcodes.selected_farad(0x400)
+    total = s + calcodes.CP_FARAD + calcodes.dummy_farad()
+    kept = ((s + calcodes.CP_FARAD) / total) ** 2 * math.exp(-PERIOD / (calcodes.BIAS_OHM * total))
+    values = [value for _, value in samples]
+    assert values[2] / values[1] == pytest.approx(kept, rel=1e-3)
+    assert values[3] / values[2] == pytest.approx(kept, rel=1e-3)
+
+
 def test_larger_capacitor_gives_larger_sample():
     time, sample, cal_sel, _ = timing(3)
     vgng = 0.5 * np.sin(2 * math.pi * 250e3 * time)

@@ -30,7 +30,7 @@ def write_run(tmp_path, gain=1.0, garble=False, scale=1.0):
     log = []
     for conversion in range(2, 11):
         value = [v for when, v in samples if when < conversion * 1e-6 + calpath_transfer.TEST_DELAY][-1]
-        log.append(f"conversion {conversion} code {gain * value / calcodes.LSB + 4.0} out 0 gain 0.9 hand-back 0")
+        log.append(f"conversion {conversion} code {gain * value / calcodes.LSB + 4.0} out 0 gain 0.9 carried 0")
     log_path = tmp_path / "run.log"
     log_path.write_text("\n".join(log) + "\n")
     return waves_path, log_path

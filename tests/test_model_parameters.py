@@ -38,7 +38,7 @@ def test_file_round_trip_keeps_order_and_values(tmp_path):
 
 def test_garbled_parameter_file_fails(tmp_path):
     path = tmp_path / "model.params"
-    path.write_text("top_gain 0.98\nhandback 0.8x\n")
+    path.write_text("top_gain 0.98\nout_bias_ohm 1e6x\n")
     with pytest.raises(BenchError):
         parameters.read_parameters(path)
     path.write_text("top_gain 0.98\ntop_gain 0.97\n")

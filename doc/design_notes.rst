@@ -94,6 +94,17 @@ corners two at a time. The model's DNL is now also held at typical alone
 (row dnl_typical, at most 0.9 LSB like dnl), and the fault is aimed at that
 row, which needs one run of the model bench.
 
+1.9 An output launched on both edges
+------------------------------------
+
+TOP_RESET rises from a rising-edge register and falls from a falling-edge
+one, so that it covers the high half of cycle 15 and cannot glitch. With
+output delays on both clock edges, OpenSTA also paired each launching edge
+with the opposite capture edge, which asked the output to settle before it
+was launched and gave -25 ns of slack on a test netlist. The constraints
+give each edge the usual 6.25 ns from its own launching edge and drop the
+mixed-edge pairs for setup alone.
+
 2 Noise generator
 =================
 
@@ -622,6 +633,44 @@ schematic, extracted core). At the capacitor corners the kit scales the area
 term of cap_cmim, so the coupling of ATT11 reads 5.17 pF at fast_cold
 against 6.31 pF at slow_cold, while the gates and the DAC stay. The reach
 was restored in the generator (notes 2.16 and 2.17).
+
+4.15 Order of the sampling switches with the top-plate reset
+-----------------------------------------------------------
+
+The top-plate switches now close on SAMPLE or TOP_RESET through a NAND on
+VDDA. The bottom-plate switches used to follow the top-plate drive through
+five delay stages, so that the top plates were released first when SAMPLE
+fell, but driven from that node the chain would have closed the input and
+calibration switches during the reset. The chain now starts at the SAMPLE
+receiver. With five stages the order fell from 0.79 ns to 0.53 ns at
+fast_cold, because the two stacked NMOS of the NAND pull the large gate
+down more slowly than the inverter that it replaced. With nine stages the
+bottom-plate switches open 0.74 ns after the top-plate switches at
+fast_cold, 1.23 ns at typical, 1.63 ns at slow_cold and 2.19 ns at slow_hot
+(scratch deck of the sampler with the cdac, schematic).
+
+4.16 Top-plate gain read in cycle 15
+------------------------------------
+
+calpath and caltransfer read the top-plate gain from the step of TOPN when
+ZERO sets the mid pattern in cycle 15. The reset now returns the top plates
+to VCM in that same cycle, so the step was lost. In these testbenches ZERO
+rises one cycle earlier than in the logic, and the step is read before the
+reset starts. calpath now prints the charge that the DAC carries to OUT and
+its slope against the codes, 0.0027 at slow_hot, where the hand-back gain
+was 0.865 before the reset. Its charge model of OUT, without a hand-back,
+follows the codes with a gain error of -1.76% and a residual of 5.8 LSB rms
+on a sigma of 223.2 LSB (make calpath at slow_hot, schematic, extracted
+core). The run took about 40 minutes beside other simulations, so its limit
+is now 45 minutes; it is outside CI.
+
+4.17 Operating points under KLU
+-------------------------------
+
+KLU shortened the attenuator and calibration-path decks by a fifth at
+slow_cold, but at fast_cold with mismatch the operating point of the
+calibration path with the gates off failed with every node voltage NaN, and
+the sample stopped. Both decks solve without KLU again.
 
 5 Crossed corners
 =================

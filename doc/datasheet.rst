@@ -91,9 +91,10 @@ fast_cold  ff       1.32 V  1.08 V  3.6 V   -40 °C  bcs
 ========
 
 A conversion takes 16 cycles of CLK (1 µs). The logic registers its outputs
-on the rising edge of CLK, with two exceptions. SAMPLE is registered on the
-falling edge, so that it moves half a clock away from DRV_EN, and COMP_CLK is
-gated by the low half of CLK.
+on the rising edge of CLK, with three exceptions. SAMPLE is registered on the
+falling edge, so that it moves half a clock away from DRV_EN, COMP_CLK is
+gated by the low half of CLK, and TOP_RESET rises on the rising edge of
+cycle 15 and falls on its falling edge.
 
 At the start of cycle 0 DRV_EN falls and the bottom-plate drivers release
 the array. SAMPLE rises half a clock later and falls at the falling edge of
@@ -105,8 +106,12 @@ reset in the high half. Each decision is captured at the next rising edge,
 which also sets the next trial, so the DAC has half a clock to settle before
 every evaluation. At the start of cycle 15 the twelfth decision is captured
 and the drivers set the mid pattern on both sides (BP11 and BN11 at VREFP,
-every other bottom plate at VREFN). CODE and VALID are registered at the next
-rising edge, which starts cycle 0 of the following conversion.
+every other bottom plate at VREFN). In the high half of cycle 15 TOP_RESET
+closes the top-plate switches alone while the drivers hold the mid pattern,
+so the array holds the same charge before every sampling and hands neither
+a sample nor an offset back to the input or to the attenuator. CODE and
+VALID are registered at the next rising edge, which starts cycle 0 of the
+following conversion.
 
 The events of one conversion of VIN are listed below.
 
@@ -119,7 +124,9 @@ Cycle       CLK edge      Event
 3           rising        DRV_EN rises with the MSB trial (D11)
 3 to 14     low half      COMP_CLK high, decision of bit 11 down to bit 0
 4 to 14     rising        decision captured, next trial set
-15          rising        last decision captured, ZERO rises, mid pattern set
+15          rising        last decision captured, ZERO rises, mid pattern set,
+                          TOP_RESET rises, top plates to VCM
+15          falling       TOP_RESET falls, top plates released
 next 0      rising        CODE and VALID registered, VALID high for one cycle
 ==========  ============  ====================================================
 
@@ -144,15 +151,24 @@ stays low and CODE holds its last value throughout calibration.
 The noise generator amplifies the thermal noise of two 1.11 MΩ rhigh sources
 by two AC-coupled stages on sg13_hv devices. Each stage is a pair of two-stage
 Miller OTAs in the instrumentation arrangement, with a differential gain of
-1 + 2·R2/R1 (about 74) and a common-mode gain of 1, and its poles lie near
-700 kHz with a third pole between the stages. An offset servo on each stage
+1 + 2·R2/R1 = 81 and a common-mode gain of 1. R2 and R1 are built of one
+rhigh unit, four in series for R2 and ten in parallel for R1, so the gain is
+a ratio of like units, and its spread over mismatch is about 0.7% for both
+stages (an estimate from 400 seeds of the resistors alone). The stage poles
+lie near 600 kHz with a third pole between the stages. The second stage is
+AC-coupled with a corner near 32 kHz, because OUT passes little of the noise
+below a few tens of kHz to the samples. The reference that biases every OTA
+runs on half rppd and half rsil, so the band narrows at 125 °C, where the
+swing is shortest, and widens at -40 °C. An offset servo on each stage
 integrates its differential output (25 MΩ into 10 pF) and returns it to the
 stage input through a divider of 1/33, so that no OTA offset is amplified to
-an output. The generator draws 116 µA to 606 µA from VDDH while on
-(gng_startup), and its outputs and servos settle within 2.05 ms of GNG_EN
-rising (gng_settle, slow_cold), inside the 4.1 ms of the settle step of calibration. In every
-testbench of this section the generator is loaded by the attenuator in
-conversion, so that the dummy load of the attenuator stands in for the DAC.
+an output. The generator draws 190 µA to 349 µA from VDDH while on
+(gng_startup), and its outputs and servos settle within 1.48 ms of GNG_EN
+rising (gng_settle, slow_cold), inside the 4.1 ms of the settle step of
+calibration. In every testbench of this section the generator is loaded by
+the attenuator in conversion, so that the dummy load of the attenuator
+stands in for the DAC. The figures of this section come from the schematic,
+in @@RUN@@.
 
 5.1 Output noise and swing
 --------------------------
@@ -167,19 +183,19 @@ and ends at 499.86 kHz.
 Corner     OUTP - OUTN, 1 kHz to 500 kHz
            (limit 0.5 to 0.8 V rms)
 =========  ==============================
-typical    0.610 V rms
-slow_hot   0.654 V rms
-slow_cold  0.599 V rms
-fast_hot   0.532 V rms
-fast_cold  0.530 V rms
+typical    0.619 V rms
+slow_hot   0.628 V rms
+slow_cold  0.648 V rms
+fast_hot   0.527 V rms
+fast_cold  0.546 V rms
 =========  ==============================
 
 Every OTA output, at its operating point with mismatch plus 3.5 sigma of its
-total noise, stays inside its swing with at least 0.057 V to spare over 40
-samples at slow_hot (gng_swing, schematic). The output stage carries at
-least 1.08 times 4 sigma of the noise current of its load at every corner
-(gng_drive, an estimate from .noise, schematic). The in-band density falls
-by about 6 dB from 100 kHz to 500 kHz.
+total noise, stays inside its swing with at least 0.096 V to spare over 40
+samples at slow_hot (gng_swing). The output stage carries at least 1.26
+times 4 sigma of the noise current of its load at every corner (gng_drive,
+an estimate from .noise). The in-band density falls by about 5.7 dB from
+100 kHz to 500 kHz at typical.
 
 .. image:: figures/gng_noise_density.png
 
@@ -198,11 +214,11 @@ loops, held to the limit of 45°.
 =========  ============  ============  ============
 Corner     Stage 1       Stage 2       Servos
 =========  ============  ============  ============
-typical    79.9°         79.5°         64.4°
-slow_hot   81.5°         81.3°         64.8°
-slow_cold  80.0°         78.5°         64.0°
-fast_hot   80.3°         81.0°         65.5°
-fast_cold  78.7°         78.6°         64.3°
+typical    79.5°         79.0°         87.4°
+slow_hot   77.6°         77.7°         87.4°
+slow_cold  83.7°         82.0°         87.5°
+fast_hot   72.6°         74.0°         75.3°
+fast_cold  79.5°         79.3°         87.4°
 =========  ============  ============  ============
 
 5.3 Start-up and supply current
@@ -210,8 +226,8 @@ fast_cold  78.7°         78.6°         64.3°
 
 The self-biased reference is started on a VDDH ramp with GNG_EN high, and
 the start-up time runs from the start of the ramp to the last crossing of 95%
-of the final reference current. It is at most 3.50 µs, at slow_cold
-(gng_startup, schematic). With GNG_EN low the generator draws at most 28 nA
+of the final reference current. It is at most 2.95 µs, at slow_cold
+(gng_startup, schematic). With GNG_EN low the generator draws at most 36 nA
 from VDDH (gng_settle, fast_hot, schematic).
 
 6 Attenuator and calibration path
@@ -231,24 +247,35 @@ between, so that OUT sees the same load in every phase.
 
 The sampled sigma is derived from the generator's .noise through a charge
 model of OUT. Twice a conversion a load of C0 replaces the one on OUT, the
-reset dummy at the end of sampling and the DAC at its start, and the DAC hands
-back 0.865 of the previous sample. The model follows the codes of the
-calibration path bench calpath within 1.6% (slow_hot, ATT10 alone, final
-attenuator and generator, schematic; 0.2% with the first ones). The largest sigma, with every ATT bit set, is listed
-below with the code that the sigma search reaches for 256 LSB and the codes it
-has to spare at the ends of its range with the derived sigma taken 3% off
-either way (sampled_sigma, schematic).
+reset dummy at the end of sampling and the DAC at its start, and the DAC
+brings only the charge of the mid pattern, because its top plates were reset
+in cycle 15. The model follows the codes of the calibration path bench
+calpath within -1.76%, with a residual of 5.8 LSB rms on a sigma of
+223.2 LSB, and the charge that the DAC carries to OUT moves with the codes
+by 0.0027 (make calpath at slow_hot, ATT10 alone, schematic, commit
+0a89e7c). The bench att_range takes the generator's .noise and the
+attenuator's coupling and OUT load of each ATT bit, with the gates, the DAC,
+its dummy and the bias of OUT, from simulations at the corner. The largest
+sigma, with every ATT bit set, is listed below with the code that the sigma
+search reaches for 256 LSB and the codes it has to spare at the ends of its
+range with the derived sigma taken 3% off either way (att_range, schematic,
+extracted core, @@RUN@@).
 
 =========  ================  ==========  ==============
 Corner     Largest sigma     ATT code    Codes to spare
            (LSB)             for 256     (row att_range)
 =========  ================  ==========  ==============
-typical    297.1             3073        891
-slow_hot   307.9             2692        1259
-slow_cold  268.8             3744        107
-fast_hot   300.5             2721        991
-fast_cold  278.5             3392        429
+typical    313.0             2560        1451
+slow_hot   297.6             2826        938
+slow_cold  319.1             2384        1501
+fast_hot   276.4             3397        382
+fast_cold  301.0             2649        1261
 =========  ================  ==========  ==============
+
+Over 40 mismatch samples of generator and attenuator the search keeps at
+least @@SC_SPARE@@ codes to spare at slow_cold (largest sigma @@SC_RANGE@@)
+and @@FC_SPARE@@ at fast_cold (@@FC_RANGE@@), against the 2 of row
+att_range_mismatch (att_range, same run).
 
 The path from OUT to the sampled code is straight where the histogram counts.
 Driven in 21 DC steps from -1.0 V to +1.0 V differential (caltransfer,

@@ -21,9 +21,9 @@ core.
 
 | Block | File | Contents |
 |---|---|---|
-| gng | circuits/gng.spice | rhigh noise sources, two AC-coupled stages of gain 72 on sg13_hv Miller OTAs, self-biased reference with start-up, VDDD-to-VDDH level shifter |
+| gng | circuits/gng.spice | rhigh noise sources, two AC-coupled stages of gain 81 on sg13_hv Miller OTAs with gain resistors of one rhigh unit, self-biased reference with start-up, VDDD-to-VDDH level shifter |
 | attenuator | circuits/attenuator.spice | 12 cap_cmim per side in ratio 1.7 (2.87 pF down to 8.4 fF), transmission gates to OUT, unselected nodes held at VCM, 1 MOhm bias to VCM, switched dummy load |
-| sampler | circuits/sampler.spice | clock-boosted NMOS input switches, calibration transmission gates, top-plate switches |
+| sampler | circuits/sampler.spice | clock-boosted NMOS input switches, calibration transmission gates, top-plate switches closed by SAMPLE or by TOP_RESET in cycle 15 |
 | cdac | circuits/cdac.spice | one cap_cmim per weight, 1056 units of 2.150 fF per side |
 | core | circuits/core.spice, layout/core.py | StrongARM comparator, SR latch, receivers of the VDDD lines, 24 tri-state bottom-plate drivers with predrive; drawn and extracted |
 | logic | rtl/dufcal_logic.sv | SAR sequence, raw code in half LSBs, correction table, calibration engine |
@@ -124,6 +124,7 @@ python3 -m pip install numpy scipy pytest && make test
 | `make calpath` | calibration path at slow_hot with the check of the sampled transfer, outside CI |
 | `make caltransfer` | DC transfer of the calibration sampling path at slow_hot and fast_hot, outside CI |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI |
+| `make model-crossed` | the model bench at the six crossed corners, two at a time, outside CI |
 | `make calibration-spread` | spread of D(i) of the golden calibration over 100 seeds, outside CI |
 | `make layout-figure` | PNG of the core layout for the datasheet |
 | `make figures` | the datasheet's curves from the runs in build/signoff, with matplotlib |

@@ -40,7 +40,7 @@ RVCM  vcm_src  vcm   10 noisy=0
 * ------------------------------------------------------------------------------
 
 VHIGH high_q 0 {vddd}
-VCLK  clk_q  0 pulse(0 {vddd} 10n 0.2n 0.2n 31.05n 62.5n)
+VCLK  clk_q  0 pulse(0 {vddd} 2n 0.2n 0.2n 31.05n 62.5n)
 
 XBCKN comp_clk_n high_q vddd 0 sg13g2_buf_2
 XBCKT comp_clk_t clk_q  vddd 0 sg13g2_buf_2
@@ -138,8 +138,11 @@ let vtp = supply_a - vg_th
 set vtp = "$&vtp"
 
 * integration window
+* The clock rises at 2 ns, because the run starts from its operating point,
+* and the window ends near 4.2 ns at slow_cold. A run to 25 ns with the edge
+* at 10 ns gave the same window for twice the CPU time.
 save comp_clk_t xcoret.clk xcoret.cp xcoret.cn
-tran 10p 25n
+tran 10p 8n
 let out_cm = (v(xcoret.cp) + v(xcoret.cn))/2
 let cm_end = supply_a - $vtp
 meas tran t_clock when v(xcoret.clk)=half_a rise=1

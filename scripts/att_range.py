@@ -22,7 +22,7 @@ def main():
         header, netlist = mismatch.setting("SIGNOFF_HEADER"), mismatch.setting("SIGNOFF_NETLIST")
         temperature = float(mismatch.setting("SIGNOFF_TEMP"))
         fields = {"HEADER": header, "NETLIST": netlist}
-        path, total = model_parameters.run_spectrum(folder, header, netlist, temperature)
+        path, total = model_parameters.run_spectrum(folder, header, netlist, temperature, per_decade=20)
         frequency, density = sampled_sigma.read_spectrum(path)
         values = model_parameters.measure_out(folder, fields, temperature)
         attenuator = sampled_sigma.Attenuator.measured(values)

@@ -329,7 +329,10 @@ def measure_noise(folder, header, netlist, temperature):
     both unchanged at slow_cold in half the time, so the copy runs with it.
     """
     deck = bench_deck(NOISE_DECK, folder, "comparator_noise.sp", header, netlist)
-    deck.write_text(deck.read_text().replace("\ntran 10p 25n\n", "\ntran 50p 25n\n"))
+    text = deck.read_text()
+    if text.count("\ntran 10p 8n\n") != 1:
+        raise BenchError(f"{NOISE_DECK.name}: its timing run is not the one that the model coarsens")
+    deck.write_text(text.replace("\ntran 10p 8n\n", "\ntran 50p 8n\n"))
     noise_v = 1e-3 * figure(mismatch.run_ngspice(deck, temperature), "noise_comparator_mv", deck.name)
     return collections.OrderedDict([("comparator_noise_v", noise_v)])
 
@@ -578,11 +581,20 @@ def generator_entries(path, total_v):
     return values, error
 
 
-def run_spectrum(folder, header, netlist, temperature):
-    """The generator's output noise deck at the corner: the spectrum file and the total in V rms."""
+def run_spectrum(folder, header, netlist, temperature, per_decade=None):
+    """The generator's output noise deck at the corner: the spectrum file and the total in V rms.
+
+    per_decade thins the sweep for a run that integrates the spectrum and
+    fits nothing: 20 points a decade move the sampled sigma by 0.04%.
+    """
     data = Path(folder) / "sampled_sigma.dat"
     data.unlink(missing_ok=True)
     deck = bench_deck(SPECTRUM_DECK, folder, "sampled_sigma.sp", header, netlist)
+    if per_decade:
+        text, count = re.subn(r"(?m)^(noise v\(outp,outn\) vcm dec) \d+ ", rf"\g<1> {per_decade} ", deck.read_text())
+        if count != 1:
+            raise BenchError(f"{SPECTRUM_DECK.name}: its noise sweep is not the one that the sampled sigma thins")
+        deck.write_text(text)
     return data, figure(mismatch.run_ngspice(deck, temperature), "gng_total_v", deck.name)
 
 

@@ -352,7 +352,10 @@ stands in signoff/pending.
        the DAC on OUT. Then the reach is restored (B2).
      - Row att_range (bench att_range, every corner), and row
        model_att_spare on the model's own search.
-     - @@B1@@
+     - Fixed. The reach is judged at the corner, and the search ends
+       @@B1FIG@@ (att_range, schematic, extracted core). The model's
+       own search keeps @@MODELSPARE@@ (row model_att_spare, model bench,
+       @@RUN@@).
    * - B2
      - The generator gain spread by about 4% over mismatch, because R1 was a
        single short rhigh. At slow_cold the largest sampled sigma ran from
@@ -363,7 +366,10 @@ stands in signoff/pending.
        ratio, and the reach raised until the spread fits.
      - Row att_range_mismatch, 40 samples at slow_cold and fast_cold, each
        with at least 2 codes to spare.
-     - @@B2@@
+     - Fixed. R1 and R2 are built of one rhigh unit (design notes 2.16),
+       the gain spreads by about 0.7% over mismatch, and the generator's
+       band follows temperature (design notes 2.17). Row
+       att_range_mismatch keeps @@B2FIG@@ (@@RUN@@).
    * - B3
      - The comparator offset, about 8 mV rms at slow_hot, can pass the 16
        codes of over-range in 0.02% to 0.2% of parts.
@@ -447,9 +453,11 @@ stands in signoff/pending.
      - The model bench stopped at two of six crossed corners, where the
        generator's fitted second zero lay outside its plausible range.
      - moderate
-     - @@B14FIX@@
+     - The fit holds each zero below the density's peak and each pole above
+       it (design notes 8.7).
      - make model-crossed, outside CI, recorded in doc/design_notes.rst.
-     - @@B14@@
+     - Fixed. make model-crossed meets every row of the model at the six
+       crossed corners (design notes 5).
    * - B15
      - Documents and comments that were not true, and two scripts that
        import each other.
@@ -491,7 +499,15 @@ findings on it stay open until it is built.
        model and the charge model of OUT carry no hand-back, and calpath at
        slow_hot checks the charge model. The model recalibration at one idle
        slot in 2 and in 16 belongs to background recalibration.
-     - @@D1@@
+     - Fixed for the foreground calibration. TOP_RESET from the logic
+       closes the top-plate switches in the high half of cycle 15 (design
+       notes 4.15 and 4.16). Rows sample_order and drive_order keep
+       31.2 ns, and function and function_typical 0 LSB at typical
+       (@@RUN@@). make calpath at slow_hot finds the DAC carrying 0.0027 of
+       the codes to OUT, against 0.865 before, and the charge model
+       without hand-back within -1.76%. The logic bench checks a reset
+       before every sampling. The recalibration cases at one idle slot in 2
+       and in 16 stay open with background recalibration.
    * - D2
      - Sigma drifts with temperature between the search and the histogram of
        a long background recalibration.

@@ -735,6 +735,27 @@ and a .nodeset of OUT and the top plates at VCM made it fail again. It
 converged with the attenuator of note 4.9 and no .nodeset, and the bench
 stays without one.
 
+The model bench at the same crossings, run by ``make model-crossed`` at
+commit d6e2c97, gave the figures below (model with the RTL, fed by the
+schematic blocks and the extracted core of each crossing). Every crossing
+meets the rows that the model bench is held to at the locked corners, no
+calibration was rejected and no code is missing. Since the coupling corner
+moved (note 2.17), the generator's fit puts its lower zero at the 100 Hz
+edge of the fitted band and its upper zero at 14 kHz to 21 kHz at every
+crossing, with a misfit of 1.8 dB to 2.3 dB rms.
+
+=================  =======  ========  ========  ==========  =========  ===========
+Crossing           SNDR     \|DNL\|    \|INL\|    Offset      ATT code   Sigma error
+                   (dB)     (LSB)     (LSB)     after (LSB)            (%)
+=================  =======  ========  ========  ==========  =========  ===========
+ss_cold_bcs        60.37    0.252     0.169     -0.005      2688       -0.01
+ff_hot_low_wcs     59.18    0.249     0.153     0.096       3112       0.53
+sf_low_cold        60.34    0.035     0.038     0.000       2452       0.51
+sf_high_hot        59.37    0.048     0.042     0.098       3076       0.44
+fs_low_cold        60.30    0.039     0.033     0.082       2512       0.95
+fs_high_hot        59.34    0.132     0.129     -0.273      3103       -0.10
+=================  =======  ========  ========  ==========  =========  ===========
+
 6 Layout of the core
 ====================
 

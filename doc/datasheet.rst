@@ -468,11 +468,12 @@ table keeps the offset correction alone and sets CAL_FAIL with CAL_DONE. The
 whole sequence takes 5,574,688 conversions, 5.57 s at 1 MS/s. CAL_START may
 be raised again after CAL_DONE, and the sequence runs anew.
 
-The search ends with the sampled sigma 0.18% to 0.37% above 256 LSB at four
-corners and 0.86% above it at slow_cold, against the 0.4% of one standard
-deviation that the DNL budget assumes (model bench, same run, one seed a
-corner). At slow_cold the search ends at ATT code 4072, 23 codes from the
-end of its range, where the generator is quietest.
+The search ends with the sampled sigma @@SIGERR@@ above 256 LSB, against
+the 0.4% of one standard deviation that the DNL budget assumes, so at some
+corners the search's own counting error exceeds that standard deviation
+(model bench, @@RUN@@, one seed a corner). It ends at ATT codes @@ATTCODES@@,
+at least @@ATTSPARE@@ codes from either end of its range (row
+model_att_spare).
 
 10 Supply current and power
 ===========================

@@ -139,10 +139,16 @@ search, histogram, correction and check), and stops the engine's clock with
 the kit's latch clock gate once calibration is done. The model runs that
 logic unchanged with real-number models of the analog blocks, whose
 parameters come from block simulations at the same corner, and every row of
-the specification is met. signoff/pending, which CI prints, lists the misses
-and finds that remain: the check of the table that cannot trip with bins of
-8 codes, the unresolved nominal decision of the mismatch offset deck, the
-unchecked gating of COMP_CLK and the OUT offset at one crossed corner.
+the specification is met. The calibration stimulus reaches its sigma with
+codes to spare at every corner and over mismatch of the generator and the
+attenuator, and the top-plate reset of cycle 15 leaves no previous sample in
+the array. signoff/pending, which CI prints, lists the misses and finds that
+remain: the check of the table that cannot trip with bins of 8 codes, the
+comparator offset against the over-range at production yield, the
+unresolved nominal decision of the mismatch offset deck, the unchecked
+gating of COMP_CLK, the OUT offset at one crossed corner, the logic's power
+budget, and the findings of the design review that belong to later work,
+background recalibration among them.
 
 ## 5 Documents
 

@@ -395,6 +395,18 @@ with every input high the VDDA current of the core fell by 14.8 µA. The
 comparator resolves 0.8 mV in 3.47 ns at slow_cold with the receivers
 (comparator, schematic), against 3.59 ns at worst before.
 
+3.7 Run time of the comparator noise estimate
+---------------------------------------------
+
+The comparator_noise bench clocked its timing copy at 10 ns and ran to
+25 ns with a 10 ps step, and took 186 CPU-seconds at slow_cold, while the
+window that it measures ends 1.9 ns after the edge. The run starts from its
+operating point, so the edge now comes at 2 ns and the run ends at 8 ns. A
+copy of the deck gave the same window (1.87294 ns against 1.87295 ns) and
+the same noise (0.1452 mV) at slow_cold in 112 s instead of 211 s, and the
+bench now takes 74 s to 85 s a corner (comparator_noise, extracted core,
+beside other runs).
+
 4 Attenuator and sampler
 ========================
 

@@ -26,7 +26,7 @@ runs from the 3.0 to 3.6 V rail of the chip (VDDH) and is powered down once
 calibration has ended.
 
 After calibration the converter reaches an SNDR of 58.7 dB at -1 dBFS near
-Nyquist and a DNL within 0.28 LSB at the worst corner, and no code is missing
+Nyquist and a DNL within 0.27 LSB at the worst corner, and no code is missing
 from -40 to 125 °C (model with block parameters of each corner, section 8).
 Calibration takes 5.57 s (section 9).
 
@@ -168,7 +168,7 @@ rising (gng_settle, slow_cold), inside the 4.1 ms of the settle step of
 calibration. In every testbench of this section the generator is loaded by
 the attenuator in conversion, so that the dummy load of the attenuator
 stands in for the DAC. The figures of this section come from the schematic,
-in @@RUN@@.
+in the clean-clone CI run of commit 17e7d22.
 
 5.1 Output noise and swing
 --------------------------
@@ -214,8 +214,8 @@ loops, held to the limit of 45°.
 =========  ============  ============  ============
 Corner     Stage 1       Stage 2       Servos
 =========  ============  ============  ============
-typical    79.5°         79.0°         87.4°
-slow_hot   77.6°         77.7°         87.4°
+typical    79.4°         79.0°         87.4°
+slow_hot   77.6°         77.7°         87.3°
 slow_cold  83.7°         82.0°         87.5°
 fast_hot   72.6°         74.0°         75.3°
 fast_cold  79.5°         79.3°         87.4°
@@ -259,22 +259,22 @@ its dummy and the bias of OUT, from simulations at the corner. The largest
 sigma, with every ATT bit set, is listed below with the code that the sigma
 search reaches for 256 LSB and the codes it has to spare at the ends of its
 range with the derived sigma taken 3% off either way (att_range, schematic,
-extracted core, @@RUN@@).
+extracted core, the clean-clone CI run of commit 17e7d22).
 
 =========  ================  ==========  ==============
 Corner     Largest sigma     ATT code    Codes to spare
            (LSB)             for 256     (row att_range)
 =========  ================  ==========  ==============
-typical    313.0             2560        1451
-slow_hot   297.6             2826        938
-slow_cold  319.1             2384        1501
-fast_hot   276.4             3397        382
-fast_cold  301.0             2649        1261
+typical    313.1             2444        1452
+slow_hot   297.9             2825        940
+slow_cold  319.3             2380        1502
+fast_hot   276.4             3395        410
+fast_cold  300.9             2647        1262
 =========  ================  ==========  ==============
 
 Over 40 mismatch samples of generator and attenuator the search keeps at
-least @@SC_SPARE@@ codes to spare at slow_cold (largest sigma @@SC_RANGE@@)
-and @@FC_SPARE@@ at fast_cold (@@FC_RANGE@@), against the 2 of row
+least 1263 codes to spare at slow_cold (largest sigma 304.6 LSB to 337.8 LSB)
+and 858 at fast_cold (289.8 LSB to 316.4 LSB), against the 2 of row
 att_range_mismatch (att_range, same run).
 
 The path from OUT to the sampled code is straight where the histogram counts.
@@ -370,22 +370,23 @@ calibration and records a ramp and a sine after it. The ramps have 2\ :sup:`20`
 samples over 1072 LSB, about 980 a code, so the code density has about
 0.03 LSB rms of its own error a code. The sine is -1 dBFS at 499.94 kHz,
 8191 cycles in 2\ :sup:`14` samples, coherent with a rectangular window. The
-figures below come from ``signoff run signoff/dufcal.toml`` at commit
-0baf4b7 on 2026-12-20 (model fed by schematic blocks and the extracted core).
+figures below come from ``signoff run signoff/dufcal.toml`` in the clean-clone CI run of commit 17e7d22
+(model fed by schematic blocks and the extracted core).
 
 =========  ========  ========  ========  ==========  ===========  ===========
 Corner     SNDR      SFDR      \|DNL\|   \|INL\|     Offset       \|DNL\|
            (dB)      (dB)      (LSB)     (LSB)       before,      before
-           ≥ 54                ≤ 0.9     stretch ≤ 1 after (LSB)  (LSB)
+           ≥ 54                ≤ 0.9     ≤ 1         after (LSB)  (LSB)
 =========  ========  ========  ========  ==========  ===========  ===========
 typical    60.00     85.8      0.045     0.042       0.50, 0.00   0.10
-slow_hot   59.36     74.7      0.272     0.214       0.51, 0.25   0.24
+slow_hot   59.56     85.9      0.258     0.156       0.51, 0.00   0.24
 slow_cold  60.35     83.7      0.267     0.149       0.51, 0.00   0.22
 fast_hot   58.74     75.4      0.261     0.329       0.64, -0.10  0.33
 fast_cold  60.08     85.9      0.256     0.174       0.62, 0.13   0.29
 =========  ========  ========  ========  ==========  ===========  ===========
 
-The offset is the mean error of the transition levels with the gain left in.
+The limit of 1 LSB on the INL is a stretch row. The offset is the mean
+error of the transition levels with the gain left in.
 Before calibration it carries the half LSB that the raw code lies from the
 ideal transfer, which the offset step adds back. The INL is taken against
 the line through the first and last transitions.
@@ -411,9 +412,9 @@ weights as a cross-check (mismatch bench, same run).
 Figure over 40 samples at slow_hot     Model with RTL    Golden model
 =====================================  ================  ================
 Missing codes after calibration        0 in every one    0 in every one
-Worst \|DNL\| after calibration        0.382 LSB         0.469 LSB
-Comparator offset                      -15.3 mV to 13.2 mV, 6.59 mV rms
-Final ATT code                         2841 to 3136
+Worst \|DNL\| after calibration        0.452 LSB         0.469 LSB
+Comparator offset, rms and range       6.59 mV           -15.3 to 13.2 mV
+Final ATT code                         2733 to 3072
 =====================================  ================  ================
 
 The model and the transistors agree on the seven top-bit transition levels.
@@ -427,10 +428,10 @@ conversion with the comparator quiet (agreement bench, same run).
 Corner     Largest difference    At boundary
            (limit 0.5 LSB)
 =========  ====================  ==============
-typical    0.139 LSB             3
-slow_hot   0.318 LSB             7
+typical    0.137 LSB             3
+slow_hot   0.327 LSB             7
 slow_cold  0.215 LSB             7
-fast_hot   0.082 LSB             7
+fast_hot   0.087 LSB             7
 fast_cold  0.084 LSB             7
 =========  ====================  ==============
 
@@ -468,11 +469,11 @@ table keeps the offset correction alone and sets CAL_FAIL with CAL_DONE. The
 whole sequence takes 5,574,688 conversions, 5.57 s at 1 MS/s. CAL_START may
 be raised again after CAL_DONE, and the sequence runs anew.
 
-The search ends with the sampled sigma @@SIGERR@@ above 256 LSB, against
+The search ends with the sampled sigma 0.26% to 0.73% above 256 LSB, against
 the 0.4% of one standard deviation that the DNL budget assumes, so at some
 corners the search's own counting error exceeds that standard deviation
-(model bench, @@RUN@@, one seed a corner). It ends at ATT codes @@ATTCODES@@,
-at least @@ATTSPARE@@ codes from either end of its range (row
+(model bench, the clean-clone CI run of commit 17e7d22, one seed a corner). It ends at ATT codes 2444 to 3472,
+at least 623 codes from either end of its range (row
 model_att_spare).
 
 10 Supply current and power
@@ -480,20 +481,21 @@ model_att_spare).
 
 The supply currents below come from the whole-circuit run at typical (top,
 extracted core), in conversion with the generator off, and the logic power
-from the routed logic.
+from the routed logic, in the clean-clone CI run of commit 17e7d22.
 
 =========================  ===================  ===============================================
 Supply                     Figure               Source
 =========================  ===================  ===============================================
-VDDA                       8.47 µA              top at typical, limit 45 µA
-VREFP                      3.91 µA              top at typical, reference charge
-VDDH, generator off        0.38 nA              top at typical
-VDDH, generator on         116 µA to 606 µA     gng_startup, schematic, over the corners
-VDDD, logic                204 µW               flow, routed logic at the typical Liberty corner
+VDDA                       8.69 µA              top at typical, limit 45 µA
+VREFP                      4.08 µA              top at typical, reference charge
+VDDH, generator off        0.36 nA              top at typical
+VDDH, generator on         190 µA to 349 µA     gng_startup, schematic, over the corners
+VDDD, logic                221 µW               flow, routed logic at the typical Liberty corner
 =========================  ===================  ===============================================
 
 The logic power is an OpenSTA estimate on the routed logic with the engine
-clock stopped. The clock tree takes 116 µW of it, because the tree builder
+clock stopped. In the flow run at commit 9a541f0 the clock tree took 116 µW
+of the 204 µW then drawn, because the tree builder
 balanced the running branch against the gated engine tree with delay
 buffers. Registers on the running clock are set to 0.1 transitions a cycle.
 
@@ -505,7 +507,7 @@ bottom plates start every sampling from the mid pattern. A full-scale input
 settles to half an LSB in ln(1024) time constants, so the time constant of
 source and switch together must stay within 18 ns. The switch resistance
 below is the sampler's time constant, measured by the model bench with a
-1 kΩ source, over the DAC half, less that source (signoff run at 0baf4b7),
+1 kΩ source, over the DAC half, less that source (the clean-clone CI run of commit 17e7d22),
 and the largest source resistance a side for half-LSB settling follows from
 it.
 
@@ -534,14 +536,15 @@ the rising edge, and every output to the analog blocks settles within
 ========================  ==============================
 Figure                    Routed logic
 ========================  ==============================
-Cells                     5792, of them 558 flip-flops
-Flip-flops behind the     508
+Cells                     5799, of them 560 flip-flops
+Flip-flops behind the     508 (flow run at 9a541f0)
 engine clock gate
-Worst setup slack         3.93 ns (slow)
-Worst hold slack          0.142 ns (fast)
+Worst setup slack         3.79 ns (slow)
+Worst hold slack          0.140 ns (fast)
 Routing violations        0
 ========================  ==============================
 
-The figures come from ``signoff sim signoff/dufcal.toml flow`` at commit
-9a541f0 on 2026-12-20, which runs flow/run.sh on the routed logic. The same
-run gives the logic power of section 10.
+The figures come from the flow bench in the clean-clone CI run of commit 17e7d22, which runs
+flow/run.sh on the routed logic. The same run gives the logic power of
+section 10. The two flip-flops added since commit 9a541f0 form TOP_RESET
+and run on the main clock.

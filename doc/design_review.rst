@@ -353,9 +353,9 @@ stands in signoff/pending.
      - Row att_range (bench att_range, every corner), and row
        model_att_spare on the model's own search.
      - Fixed. The reach is judged at the corner, and the search ends
-       @@B1FIG@@ (att_range, schematic, extracted core). The model's
-       own search keeps @@MODELSPARE@@ (row model_att_spare, model bench,
-       @@RUN@@).
+       at least 410 codes inside its range at every corner (fast_hot) (att_range, schematic, extracted core). The model's
+       own search keeps at least 623 codes (fast_hot) (row model_att_spare, model bench,
+       the clean-clone CI run of commit 17e7d22).
    * - B2
      - The generator gain spread by about 4% over mismatch, because R1 was a
        single short rhigh. At slow_cold the largest sampled sigma ran from
@@ -369,7 +369,7 @@ stands in signoff/pending.
      - Fixed. R1 and R2 are built of one rhigh unit (design notes 2.16),
        the gain spreads by about 0.7% over mismatch, and the generator's
        band follows temperature (design notes 2.17). Row
-       att_range_mismatch keeps @@B2FIG@@ (@@RUN@@).
+       att_range_mismatch keeps at least 858 codes to spare over 40 samples at fast_cold and 1263 at slow_cold (the clean-clone CI run of commit 17e7d22).
    * - B3
      - The comparator offset, about 8 mV rms at slow_hot, can pass the 16
        codes of over-range in 0.02% to 0.2% of parts.
@@ -503,7 +503,7 @@ findings on it stay open until it is built.
        closes the top-plate switches in the high half of cycle 15 (design
        notes 4.15 and 4.16). Rows sample_order and drive_order keep
        31.2 ns, and function and function_typical 0 LSB at typical
-       (@@RUN@@). make calpath at slow_hot finds the DAC carrying 0.0027 of
+       (the clean-clone CI run of commit 17e7d22). make calpath at slow_hot finds the DAC carrying 0.0027 of
        the codes to OUT, against 0.865 before, and the charge model
        without hand-back within -1.76%. The logic bench checks a reset
        before every sampling. The recalibration cases at one idle slot in 2

@@ -38,53 +38,54 @@ that holds it simulates its extracted netlist. The other blocks are
 schematics with estimated wire loads. The converter's figures after
 calibration come from the real-number model, which runs the RTL of the
 logic under Verilator with block parameters simulated at the same corner.
-The figures come from `signoff run signoff/dufcal.toml` at commit 0baf4b7
-and `signoff sim signoff/dufcal.toml flow` at commit 9a541f0, both on
-2026-12-20, and the comparator resolution from `signoff run
-signoff/dufcal_core.toml`. The datasheet gives each corner.
+The figures come from `signoff run` on signoff/dufcal.toml and
+signoff/dufcal_core.toml in the clean-clone CI run of commit 17e7d22. The datasheet gives each corner.
 
 | Row | Limit | Figure | Worst corner | Source | State |
 |---|---|---|---|---|---|
 | sndr, -1 dBFS at 499.94 kHz | at least 54 dB | 58.74 dB | fast_hot | model bench, model fed by schematic blocks and extracted core | met |
-| dnl after calibration | at most 0.9 LSB | 0.272 LSB | slow_hot | model bench | met |
+| dnl after calibration | at most 0.9 LSB | 0.267 LSB | slow_cold | model bench | met |
 | dnl_typical, project row | at most 0.9 LSB | 0.045 LSB | typical | model bench | met |
 | inl after calibration (stretch) | at most 1 LSB | 0.329 LSB | fast_hot | model bench | met |
-| offset before, after calibration | printed | 0.64 LSB, 0.25 LSB | fast_hot, slow_hot | model bench | printed |
+| offset before, after calibration | printed | 0.64 LSB, 0.13 LSB | fast_hot, fast_cold | model bench | printed |
 | dnl before calibration | printed | 0.33 LSB | fast_hot | model bench | printed |
 | missing_codes, 40 samples at slow_hot | 0 | 0 in every sample | slow_hot | mismatch bench, model with RTL fed by schematic decks of each sample | met |
-| agreement, top-bit levels | at most 0.5 LSB | 0.318 LSB | slow_hot | agreement bench, extracted core against the model | met |
+| agreement, top-bit levels | at most 0.5 LSB | 0.327 LSB | slow_hot | agreement bench, extracted core against the model | met |
 | function_typical, code error | at most 2 LSB | 0 LSB | typical | top, extracted core | met |
 | function, code error | at most 2 LSB | 1 LSB | fast_hot, slow_hot | top, extracted core | met |
-| idda, VDDA in conversion, generator off | at most 45 uA at typical | 8.47 uA | typical | top, extracted core | met |
-| comparator_resolve, 0.8 mV | at most 12 ns | 5.11 ns | slow_hot | comparator, extracted core | met |
+| idda, VDDA in conversion, generator off | at most 45 uA at typical | 8.69 uA | typical | top, extracted core | met |
+| comparator_resolve, 0.8 mV | at most 12 ns | 5.04 ns | slow_hot | comparator, extracted core | met |
 | comparator_noise | at most 0.6 mV | 0.340 mV | fast_hot | comparator_noise, .noise estimate, extracted core | met |
-| gng_noise, 1 kHz to 500 kHz | 0.5 to 0.8 V rms | 0.530 to 0.654 V | fast_cold, slow_hot | gng_noise, .noise, schematic | met |
-| gng_stability_1 | at least 45 deg | 78.7 deg | fast_cold | gng_loop, schematic | met |
-| gng_stability_2 | at least 45 deg | 78.5 deg | slow_cold | gng_loop, schematic | met |
-| gng_startup | at most 10 us | 3.50 us | slow_cold | gng_startup, schematic | met |
-| logic_bench | 0 failures | 0 of 46 checks in 5 cases | RTL | logic, model with the RTL under Verilator | met |
+| gng_noise, 1 kHz to 500 kHz | 0.5 to 0.8 V rms | 0.527 to 0.648 V | fast_hot, slow_cold | gng_noise, .noise, schematic | met |
+| gng_stability_1 | at least 45 deg | 72.6 deg | fast_hot | gng_loop, schematic | met |
+| gng_stability_2 | at least 45 deg | 74.0 deg | fast_hot | gng_loop, schematic | met |
+| gng_startup | at most 10 us | 2.95 us | slow_cold | gng_startup, schematic | met |
+| logic_bench | 0 failures | 0 of 51 checks in 5 cases | RTL | logic, model with the RTL under Verilator | met |
 | logic_reset | 0 unknown outputs | 0 | RTL | logic, Icarus | met |
-| setup_slack, 5% derate | at least 0 ns | 3.93 ns | slow | flow, routed logic | met |
-| hold_slack, 5% derate | at least 0 ns | 0.142 ns | fast | flow, routed logic | met |
+| setup_slack, 5% derate | at least 0 ns | 3.79 ns | slow | flow, routed logic | met |
+| hold_slack, 5% derate | at least 0 ns | 0.140 ns | fast | flow, routed logic | met |
 | route_violations | 0 | 0 | | flow, routed logic | met |
-| logic_power (stretch) | printed | 204 uW | typical | flow, OpenSTA estimate with stated activity | printed |
+| logic_power (stretch) | printed | 221 uW | typical | flow, OpenSTA estimate with stated activity | printed |
 
 The project adds rows of its own from the design reviews, all met in the
 same run: the order of SAMPLE and DRV_EN (at least 31.2 ns against 15 ns
 each way), no VALID after CAL_START, OUT held at VCM (0.600 V to 0.607 V)
-with at most 0.28 LSB of offset over 40 samples at fast_hot, the reach of the
-attenuator (at least 107 codes to spare), its linearity over the
-generator's swing (within 0.50%), the generator's swing with mismatch
-(0.057 V of margin at slow_hot), its output drive (1.08 times 4 sigma),
-servo margin (64.0 degrees) and settling (2.05 ms), the calibration path
-with a known signal (4.64% and 1.69 LSB, calcodes at typical, extracted
+with at most 0.26 LSB of offset over 40 samples at fast_hot, the reach of the
+sigma search with the generator and attenuator of each corner (at least 410
+codes to spare, fast_hot) and over 40 mismatch samples at slow_cold and
+fast_cold (at least 858 codes), the codes that the model's own search
+leaves to spare (at least 623, fast_hot), the attenuator's linearity over
+the generator's swing (within 0.50%), the generator's swing with mismatch
+(0.096 V of margin at slow_hot), its output drive (1.26 times 4 sigma),
+servo margin (75.3 degrees) and settling (1.48 ms), the calibration path
+with a known signal (4.54% and 1.92 LSB, calcodes at typical, extracted
 core), and the golden calibration on the mismatch samples (no missing code,
 DNL 0.469 LSB). The three planted faults of signoff/dufcal.toml are caught:
 the redundant capacitor drawn with its neighbour's size fails the model's
-DNL at typical (row dnl_typical, 7.27 LSB in the run at 0baf4b7), a
-correction added with the wrong sign fails logic_bench, and a tenth of the
-generator's Miller capacitor fails gng_stability_1. The planted
-finger fault of the core fails LVS in signoff/dufcal_core.toml.
+DNL at typical (row dnl_typical, 7.27 LSB), a correction added with the
+wrong sign fails logic_bench (5 failed checks), and a tenth of the
+generator's Miller capacitor fails gng_stability_1 (25.8 degrees). The
+planted finger fault of the core fails LVS in signoff/dufcal_core.toml.
 
 ## 3 Use
 

@@ -758,7 +758,7 @@ crossing, with a misfit of 1.8 dB to 2.3 dB rms.
 
 =================  =======  ========  ========  ==========  =========  ===========
 Crossing           SNDR     \|DNL\|    \|INL\|    Offset      ATT code   Sigma error
-                   (dB)     (LSB)     (LSB)     after (LSB)            (%)
+                   (dB)     (LSB)     (LSB)     after, LSB             (%)
 =================  =======  ========  ========  ==========  =========  ===========
 ss_cold_bcs        60.37    0.252     0.169     -0.005      2688       -0.01
 ff_hot_low_wcs     59.18    0.249     0.153     0.096       3112       0.53

@@ -757,7 +757,7 @@ edge of the fitted band and its upper zero at 14 kHz to 21 kHz at every
 crossing, with a misfit of 1.8 dB to 2.3 dB rms.
 
 =================  =======  ========  ========  ==========  =========  ===========
-Crossing           SNDR     \|DNL\|    \|INL\|    Offset      ATT code   Sigma error
+Crossing           SNDR     \|DNL\|   \|INL\|   Offset      ATT code   Sigma error
                    (dB)     (LSB)     (LSB)     after, LSB             (%)
 =================  =======  ========  ========  ==========  =========  ===========
 ss_cold_bcs        60.37    0.252     0.169     -0.005      2688       -0.01

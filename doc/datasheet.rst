@@ -277,13 +277,20 @@ least 1263 codes to spare at slow_cold (largest sigma 304.6 LSB to 337.8 LSB)
 and 858 at fast_cold (289.8 LSB to 316.4 LSB), against the 2 of row
 att_range_mismatch (att_range, same run).
 
-The path from OUT to the sampled code is straight where the histogram counts.
-Driven in 21 DC steps from -1.0 V to +1.0 V differential (caltransfer,
-schematic), the density of codes at the seven top-bit boundaries is off the
-Gaussian by 0.084% at most at slow_hot and 0.60% at fast_hot. Between
-samplings OUT stays at 0.607 V at fast_hot, where the gates leak most, and
-differs between its sides by 0.28 LSB at worst over 40 mismatch samples
-(att_leak, schematic).
+The path from OUT to the sampled code is not straight at the negative end.
+Driven in 21 DC steps from -1.0 V to +1.0 V differential (make caltransfer,
+schematic, extracted core, commit 46f6d56), the density of codes at the
+boundary of -400 LSB is 2.30% off the Gaussian at slow_hot and 50.7% at
+fast_hot, where the code of an OUT of -0.6 V reads 17 LSB and one of -0.8 V
+136 LSB beyond the straight line; the other six boundaries are within 0.18%
+at slow_hot and 3.9% at fast_hot. The same run with the levels in the
+reverse order gave the same codes, so this is a static bend of the path and
+not a settling effect, and the design before the top-plate reset gave 48.8%
+at fast_hot in the same bench. The cause is not found yet, and the error is
+listed in signoff/pending (caltransfer_negative_end). Between samplings OUT
+stays at 0.607 V at fast_hot, where the gates leak most, and differs between
+its sides by 0.26 LSB at worst over 40 mismatch samples (att_leak,
+the clean-clone CI run of commit 17e7d22).
 
 Ahead of OUT the attenuator is linear over the generator's swing: with ATT10
 selected the gain at 0.75 V a side, about 2.2 sigma of the generator at

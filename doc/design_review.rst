@@ -307,9 +307,15 @@ then run on the shortest bench that shows it and fixed at its cause.
      - moderate
      - Shown harmless: the DC transfer from OUT to the sampled code keeps
        the density at the seven boundaries within 1% of the Gaussian.
-     - make caltransfer: 0.084% at slow_hot, 0.60% at fast_hot (schematic).
-     - Fixed, by analysis and run outside CI. Ahead of OUT the attenuator
-       is linear over the swing (row att_linearity, att_swing).
+     - make caltransfer: 0.084% at slow_hot, 0.60% at fast_hot (schematic)
+       when it was first run.
+     - Open. make caltransfer run again at commit 46f6d56 gives 2.30% at
+       slow_hot and 50.7% at fast_hot at the boundary of -400 LSB, a static
+       bend of the path below about -0.5 V of OUT, and 48.8% at fast_hot
+       with the design of commit 4bbb7e5, so a change between the first run
+       and that commit bent the path unseen (signoff/pending
+       caltransfer_negative_end). Ahead of OUT the attenuator is linear
+       over the swing (row att_linearity, att_swing).
    * - F8
      - DAC weights sized at typical drift at the capacitor corners.
      - minor

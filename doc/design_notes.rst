@@ -684,6 +684,21 @@ slow_cold, but at fast_cold with mismatch the operating point of the
 calibration path with the gates off failed with every node voltage NaN, and
 the sample stopped. Both decks solve without KLU again.
 
+4.18 Calibration path bent at negative OUT
+-----------------------------------------
+
+make caltransfer, run again after the top-plate reset, gave a density error
+of 2.30% at slow_hot and 50.7% at fast_hot at the boundary of -400 LSB,
+against the 0.084% and 0.60% recorded when it was first run. Below about
+-0.5 V of differential OUT the sampled code runs away from OUT, by 17 LSB at
+-0.6 V and 136 LSB at -0.8 V at fast_hot, while the positive side stays
+straight. Three runs at fast_hot narrow it down. The levels in the reverse
+order gave the same codes, so the bend is static. The bench's older timing
+with TOP_RESET held low gave 51.1%, and the whole design of commit 4bbb7e5,
+before the reset, gave 48.8%. The bend therefore came with a change between
+the first run of the bench and that commit, which no CI bench holds. Its
+cause is not found yet and it is listed in signoff/pending.
+
 5 Crossed corners
 =================
 

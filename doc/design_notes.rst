@@ -699,6 +699,21 @@ before the reset, gave 48.8%. The bend therefore came with a change between
 the first run of the bench and that commit, which no CI bench holds. Its
 cause is not found yet and it is listed in signoff/pending.
 
+4.19 Run time of CI after the reach and reset work
+-------------------------------------------------
+
+The clean-clone CI run of commit 571e309 (``bash .ci/run`` under ``time``,
+alone on this machine, empty HOME) passed both configurations but took
+52 min 20 s and 294 CPU-minutes of user time, against the aim of 30 minutes
+and 170 CPU-minutes. Under the load of CI each run of top took about
+31 minutes and calcodes 48.6 minutes, both beyond their 30 minutes and
+passed only by the time-out's patience. The mismatch bench took
+55.5 CPU-minutes, agreement 32.6, att_range 25.2 and the model bench 16.3.
+The comparator noise run was halved (note 3.7), but that is far from
+enough. calcodes took about 15 minutes at typical beside other runs before
+the generator's coupling corner moved (note 2.17), so the new generator is
+the first suspect for its slowdown, which is not traced yet.
+
 5 Crossed corners
 =================
 

@@ -18,7 +18,7 @@ xm6   OUT  d2    VSS  VSS  sg13_hv_nmos w=60u l=0.5u ng=12  $ wide for a low sat
 xm7   OUT  PBIAS VDDH VDDH sg13_hv_pmos w=160u l=1u  ng=40  $ 40 reference units, 60 uA at typical, for the held attenuator load
 
 * Miller compensation
-* gm1/Cc sets the closed-loop pole of a gain-of-70 stage near 700 kHz, and the
+* gm1/Cc sets the closed-loop pole of a gain-of-81 stage near 600 kHz, and the
 * constant-gm reference makes it track 1/(R*C).
 xcc   zero OUT   cap_cmim w=9.2u l=9.2u                       $ 130 fF
 xrz   d2   zero  VSS  rppd  w=1u l=30u                        $ 7.8 kohm, above 1/gm6 for a left-half-plane zero

@@ -510,25 +510,28 @@ buffers. Registers on the running clock are set to 0.1 transitions a cycle.
 ==============
 
 Each side of the input is sampled onto its DAC half for 125 ns, and the
-bottom plates start every sampling from the mid pattern. A full-scale input
-settles to half an LSB in ln(1024) time constants, so the time constant of
-source and switch together must stay within 18 ns. The switch resistance
-below is the sampler's time constant, measured by the model bench with a
-1 kΩ source, over the DAC half, less that source (the clean-clone CI run of commit 17e7d22),
-and the largest source resistance a side for half-LSB settling follows from
-it.
+bottom plates start every sampling from the mid pattern. The switch
+resistance below is the sampler's time constant, measured by the model bench
+with a 1 kΩ source, over the DAC half, less that source (the clean-clone CI
+run of commit 17e7d22).
 
-=========  ==============  ===============  ===========================
-Corner     DAC half        Switch           Largest source resistance
-=========  ==============  ===============  ===========================
-typical    2.27 pF         0.98 kΩ          6.96 kΩ
-slow_hot   2.50 pF         2.24 kΩ          4.98 kΩ
-slow_cold  2.50 pF         2.32 kΩ          4.91 kΩ
-fast_hot   2.05 pF         0.91 kΩ          7.91 kΩ
-fast_cold  2.04 pF         0.59 kΩ          8.23 kΩ
-=========  ==============  ===============  ===========================
+=========  ==============  ===============
+Corner     DAC half        Switch
+=========  ==============  ===============
+typical    2.27 pF         0.98 kΩ
+slow_hot   2.50 pF         2.24 kΩ
+slow_cold  2.50 pF         2.32 kΩ
+fast_hot   2.05 pF         0.91 kΩ
+fast_cold  2.04 pF         0.59 kΩ
+=========  ==============  ===============
 
-A source of at most 4.9 kΩ a side therefore settles at every corner.
+A full-scale step settles to half an LSB in ln(1024) time constants, which
+puts one time constant of source and switch together at 18 ns or less. This
+estimate assumes one time constant over the whole 125 ns and does not hold
+at the slow corners. A full-scale input through 4.9 kΩ a side fails to
+settle to half an LSB at slow_hot and slow_cold. The testbenches drive the
+input through 1 kΩ a side; no larger source is simulated by the project's
+benches.
 
 12 Logic
 ========

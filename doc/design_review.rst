@@ -473,6 +473,13 @@ stands in signoff/pending.
      - Open, later work on the documents and scripts (signoff/pending
        review_documents). The comment of the generator's spectrum deck on
        its load is mended.
+   * - B16
+     - Datasheet section 11 claimed half-LSB settling through 4.9 kΩ a side
+       at every corner; the slow corners miss.
+     - minor
+     - The section names that case as failing.
+     - Read.
+     - Fixed in the datasheet.
 
 6 Review of the background recalibration plan
 =============================================

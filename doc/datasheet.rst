@@ -529,9 +529,10 @@ A full-scale step settles to half an LSB in ln(1024) time constants, which
 puts one time constant of source and switch together at 18 ns or less. This
 estimate assumes one time constant over the whole 125 ns and does not hold
 at the slow corners. A full-scale input through 4.9 kΩ a side fails to
-settle to half an LSB at slow_hot and slow_cold. The testbenches drive the
-input through 1 kΩ a side; no larger source is simulated by the project's
-benches.
+settle to half an LSB at slow_hot and slow_cold, as a simulation of the top
+level's sampling that is not among the project's benches showed. The
+testbenches drive the input through 1 kΩ a side, and no bench of the project
+drives it through a larger source.
 
 12 Logic
 ========

@@ -163,7 +163,14 @@ reset
 save v(OUTP) v(OUTN) v(TOPP) v(TOPN) v(VREFP) v(VREFN) v(GNGP) v(GNGN) v(SAMPLE) v(CAL_SEL) v(VDDD)
 + v(BP11) v(BP10) v(BP9) v(BP8) v(BP7) v(BP6) v(BP5) v(BP4) v(BP3) v(BP2) v(BP1) v(BP0)
 + v(BN11) v(BN10) v(BN9) v(BN8) v(BN7) v(BN6) v(BN5) v(BN4) v(BN3) v(BN2) v(BN1) v(BN0)
-tran 2n 24u
+* Tolerance and integration of the whole-circuit benches, without KLU, and a
+* 4 ns print step. Against reltol 1e-4, Gear and 2 ns they cut the run at
+* slow_hot from 21 to 8 minutes, and moved the gain error, residual and
+* carried share of the transfer check by 0.02%, 0.01 LSB and 0.0002 (scratch
+* runs, schematic).
+set xtrtol=7
+option reltol=1e-3 method=trap
+tran 4n 24u
 
 * OUT range over the last 20 conversions
 meas tran outp_min_v min v(OUTP) from=4u to=24u

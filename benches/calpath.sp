@@ -82,9 +82,10 @@ XdrvD0  D0  low_src VDDD 0 sg13g2_buf_2
 * ATT10 alone, 3.38 pF. With this transient's stimulus the charge model with
 * the DAC's hand-back put the samples at 326 LSB rms at code 2700, where the
 * search then ended at slow_hot, with peaks of 741 LSB past full scale. At
-* ATT10 alone the model without the hand-back puts them at 223 LSB rms with
-* peaks of 454 LSB (make calpath, slow_hot); samples that the model puts
-* beyond full scale are left out of the check of the transfer.
+* ATT10 alone the model without the hand-back puts them at 214 LSB rms, and
+* OUT at the end of sampling spans -413 to +394 LSB (make calpath, slow_hot);
+* samples that the model puts beyond full scale are left out of the check of
+* the transfer.
 XdrvATT11 ATT11 low_src  VDDD 0 sg13g2_buf_1
 XdrvATT10 ATT10 high_src VDDD 0 sg13g2_buf_1
 XdrvATT9  ATT9  low_src  VDDD 0 sg13g2_buf_1

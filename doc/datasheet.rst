@@ -250,10 +250,10 @@ model of OUT. Twice a conversion a load of C0 replaces the one on OUT, the
 reset dummy at the end of sampling and the DAC at its start, and the DAC
 brings only the charge of the mid pattern, because its top plates were reset
 in cycle 15. The model follows the codes of the calibration path bench
-calpath within -1.76%, with a residual of 5.8 LSB rms on a sigma of
-223.2 LSB, and the charge that the DAC carries to OUT moves with the codes
-by 0.0027 (make calpath at slow_hot, ATT10 alone, schematic, commit
-0a89e7c). The bench att_range takes the generator's .noise and the
+calpath within -1.92%, with a residual of 5.63 LSB rms on a sigma of
+214.2 LSB, and the charge that the DAC carries to OUT moves with the codes
+by 0.0027 (make calpath at slow_hot, ATT10 alone, schematic with the core
+extracted, commit 0550de7). The bench att_range takes the generator's .noise and the
 attenuator's coupling and OUT load of each ATT bit, with the gates, the DAC,
 its dummy and the bias of OUT, from simulations at the corner. The largest
 sigma, with every ATT bit set, is listed below with the code that the sigma

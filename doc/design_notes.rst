@@ -671,10 +671,14 @@ rises one cycle earlier than in the logic, and the step is read before the
 reset starts. calpath now prints the charge that the DAC carries to OUT and
 its slope against the codes, 0.0027 at slow_hot, where the hand-back gain
 was 0.865 before the reset. Its charge model of OUT, without a hand-back,
-follows the codes with a gain error of -1.76% and a residual of 5.8 LSB rms
-on a sigma of 223.2 LSB (make calpath at slow_hot, schematic, extracted
-core). The run took about 40 minutes beside other simulations, so its limit
-is now 45 minutes; it is outside CI.
+follows the codes with a gain error of -1.92% and a residual of 5.63 LSB rms
+on a sigma of 214.2 LSB (make calpath at slow_hot, commit 0550de7,
+schematic with the core extracted). The run took 21 minutes alone with
+reltol 1e-4, Gear and a 2 ns print step; with the tolerance and integration
+of the whole-circuit benches (reltol 1e-3, trapezoidal, without KLU) and a
+4 ns print step it takes 7 min 46 s within its 30 minutes, and the figures
+above moved by 0.02%, 0.01 LSB and 0.0002 (scratch runs at slow_hot). It is
+outside CI.
 
 4.17 Operating points under KLU
 -------------------------------
@@ -712,7 +716,9 @@ passed only by the time-out's patience. The mismatch bench took
 The comparator noise run was halved (note 3.7), but that is far from
 enough. calcodes took about 15 minutes at typical beside other runs before
 the generator's coupling corner moved (note 2.17), so the new generator is
-the first suspect for its slowdown, which is not traced yet.
+the first suspect for its slowdown, which is not traced yet. The
+clean-clone CI run of commit f3e2228, alone on the machine, took 34 min 57 s
+and 198.6 CPU-minutes with the same figures, still beyond the aim.
 
 5 Crossed corners
 =================

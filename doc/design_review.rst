@@ -516,9 +516,10 @@ findings on it stay open until it is built.
        closes the top-plate switches in the high half of cycle 15 (design
        notes 4.15 and 4.16). Rows sample_order and drive_order keep
        31.2 ns, and function and function_typical 0 LSB at typical
-       (the clean-clone CI run of commit 17e7d22). make calpath at slow_hot finds the DAC carrying 0.0027 of
-       the codes to OUT, against 0.865 before, and the charge model
-       without hand-back within -1.76%. The logic bench checks a reset
+       (the clean-clone CI run of commit 17e7d22). make calpath at
+       slow_hot (commit 0550de7) finds the DAC carrying 0.0027 of the codes
+       to OUT, against 0.865 before, and the charge model without hand-back
+       within -1.92%. The logic bench checks a reset
        before every sampling. The recalibration cases at one idle slot in 2
        and in 16 stay open with background recalibration.
    * - D2

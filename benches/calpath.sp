@@ -83,9 +83,9 @@ XdrvD0  D0  low_src VDDD 0 sg13g2_buf_2
 * the DAC's hand-back put the samples at 326 LSB rms at code 2700, where the
 * search then ended at slow_hot, with peaks of 741 LSB past full scale. At
 * ATT10 alone the model without the hand-back puts them at 214 LSB rms, and
-* OUT at the end of sampling spans -413 to +394 LSB (make calpath, slow_hot);
-* samples that the model puts beyond full scale are left out of the check of
-* the transfer.
+* OUT at the end of its 20 samplings spans -413 to +394 LSB (make calpath,
+* slow_hot); samples that the model puts beyond full scale are left out of
+* the check of the transfer.
 XdrvATT11 ATT11 low_src  VDDD 0 sg13g2_buf_1
 XdrvATT10 ATT10 high_src VDDD 0 sg13g2_buf_1
 XdrvATT9  ATT9  low_src  VDDD 0 sg13g2_buf_1
@@ -168,7 +168,7 @@ save v(OUTP) v(OUTN) v(TOPP) v(TOPN) v(VREFP) v(VREFN) v(GNGP) v(GNGN) v(SAMPLE)
 * 4 ns print step. Against reltol 1e-4, Gear and 2 ns they cut the run at
 * slow_hot from 21 to 8 minutes, and moved the gain error, residual and
 * carried share of the transfer check by 0.02%, 0.01 LSB and 0.0002 (scratch
-* runs, schematic).
+* runs, schematic with the core extracted).
 set xtrtol=7
 option reltol=1e-3 method=trap
 tran 4n 24u

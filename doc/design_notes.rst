@@ -718,7 +718,8 @@ enough. calcodes took about 15 minutes at typical beside other runs before
 the generator's coupling corner moved (note 2.17), so the new generator is
 the first suspect for its slowdown, which is not traced yet. The
 clean-clone CI run of commit f3e2228, alone on the machine, took 34 min 57 s
-and 198.6 CPU-minutes with the same figures, still beyond the aim.
+and 198.6 CPU-minutes, still beyond the aim; its SNDR and att_range at
+fast_hot, the two figures compared, were those of 571e309.
 
 5 Crossed corners
 =================
